@@ -1,0 +1,61 @@
+# Choir build, benches and sign-off
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+SCHEMATICS := $(wildcard xschem/*.sch)
+SYMBOLS := $(wildcard xschem/*.sym)
+NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
+PYTHON ?= python3
+CORNER ?= tt
+
+.PHONY: all netlists rtl test main signoff sim long clean
+LONG_CORNERS ?= tt,slow_cold,fast_hot
+
+all: netlists rtl
+
+# Tests: measurement scripts and trim logic
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# The whole IP at typical, printing its figures
+main: all
+	signoff sim signoff/choir.toml tx --corner $(CORNER)
+
+# One bench at one corner while designing: make sim BENCH=band CORNER=fast_hot
+sim: all
+	signoff sim signoff/choir.toml $(BENCH) --corner $(CORNER)
+
+# Runs too long for CI, recorded with their failures in runs/long.txt
+long: all
+	@mkdir -p runs
+	@echo "# Written by make long (LONG_CORNERS=$(LONG_CORNERS)) from signoff/long/choir_long.toml" >runs/long.txt
+	@for bench in det_axis_band; do \
+	  echo "## $$bench" >>runs/long.txt; \
+	  signoff sim signoff/long/choir_long.toml $$bench --corner $(LONG_CORNERS) >>runs/long.txt 2>&1; \
+	  echo "exit status $$?" >>runs/long.txt; \
+	done
+	@cat runs/long.txt
+
+# Every check of every configuration
+signoff: all
+	@for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1 ;; esac; done
+
+netlists: $(NETLISTS)
+
+# Netlist one cell; xschem leaves the top .subckt commented, so it is restored for hand runs.
+# A hierarchical netlist holds its children, so every netlist depends on every schematic and symbol.
+build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
+	@mkdir -p build/netlist build/xschem $(HOME)/.xschem
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s build/xschem/$*.spice || { echo "xschem wrote no netlist for $<"; cat build/xschem/$*.log; exit 1; }
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice >$@
+
+# Trim logic for the co-simulation in ngspice
+rtl: build/logic/choir_trim.vvp
+
+build/logic/choir_trim.vvp: rtl/choir_trim.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf build

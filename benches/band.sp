@@ -1,0 +1,26 @@
+Choir carrier at the band edges, full-scale 12 MHz I/Q tone
+.include ip_bench.spice
+.include ../spice/choir.spice
+
+* Transmit: enabled, no trim
+ven en 0 {vdd}
+vtrim trim 0 0
+
+* 12 MHz divides both 432 and 864 MHz, so one 83.3 ns period is common to every tone
+.param f1=12e6
+.save v(rfp) v(rfn)
+
+.control
+set nfreqs=370
+set fourgridsize=32768
+tran 20p 183.333n 0 20p
+
+* Carrier and products over the last common period
+let vout = v(rfp)-v(rfn)
+fourier 12e6 vout
+
+let sim_ns = time[length(time)-1]*1e9
+print sim_ns
+rusage time
+.endc
+.end

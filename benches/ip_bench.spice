@@ -1,0 +1,67 @@
+* Choir bench sources and load
+
+.param flo=600e6 tlo={1/flo} tedge=37.5p lorun=1
+.param bbcm=0.7 f1=10e6 amp1=0.15 f2=12.5e6 amp2=0 qsign=-1
+.param bw=0 tclk=25n trst=12n
+
+* Supply and reference current
+vdd vdd 0 {vdd}
+vref vref 0 {vdd}
+iiref vref iref 20u
+
+* Eight LO phases, 30 ps 10-90 % edges, 50 ohm each
+* Phases 180 to 315 start high, so the LO is in its steady state from the first instant.
+* lorun 0 freezes the LO in that legal state.
+vlo0 los0 0 pulse(0 {vdd*lorun} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo45 los45 0 pulse(0 {vdd*lorun} {tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo90 los90 0 pulse(0 {vdd*lorun} {2*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo135 los135 0 pulse(0 {vdd*lorun} {3*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo180 los180 0 pulse({vdd} {vdd*(1-lorun)} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo225 los225 0 pulse({vdd} {vdd*(1-lorun)} {tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo270 los270 0 pulse({vdd} {vdd*(1-lorun)} {2*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo315 los315 0 pulse({vdd} {vdd*(1-lorun)} {3*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlo0 los0 lo0 50
+rlo45 los45 lo45 50
+rlo90 los90 lo90 50
+rlo135 los135 lo135 50
+rlo180 los180 lo180 50
+rlo225 los225 lo225 50
+rlo270 los270 lo270 50
+rlo315 los315 lo315 50
+
+* Baseband DACs behind 500 ohm: I = cos, Q = -sin (qsign -1), two tones
+* Each side starts at its common mode and joins its tone at a zero crossing (Q at 0, I a quarter
+* period later), so the operating point holds no baseband offset that the coupling capacitors keep.
+vbi1p bbi1p 0 sin({bbcm} {-amp1} {f1} {0.25/f1} 0 0)
+vbi2p bbisp bbi1p sin(0 {-amp2} {f2} {0.25/f2} 0 0)
+vbi1n bbi1n 0 sin({bbcm} {amp1} {f1} {0.25/f1} 0 0)
+vbi2n bbisn bbi1n sin(0 {amp2} {f2} {0.25/f2} 0 0)
+vbq1p bbq1p 0 sin({bbcm} {qsign*amp1} {f1} 0 0 0)
+vbq2p bbqsp bbq1p sin(0 {qsign*amp2} {f2} 0 0 0)
+vbq1n bbq1n 0 sin({bbcm} {-qsign*amp1} {f1} 0 0 0)
+vbq2n bbqsn bbq1n sin(0 {-qsign*amp2} {f2} 0 0 0)
+rbip bbisp bbi_p 500
+rbin bbisn bbi_n 500
+rbqp bbqsp bbq_p 500
+rbqn bbqsn bbq_n 500
+
+* Logic inputs: 40 MHz clock, reset held across the first clock edge (5 ns), bandwidth code
+vclk clks 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+vrst rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
+vbw0 bw0 0 {vdd*(bw-2*floor(bw/2))}
+vbw1 bw1 0 {vdd*(floor(bw/2)-2*floor(bw/4))}
+vbw2 bw2 0 {vdd*(floor(bw/4)-2*floor(bw/8))}
+vbw3 bw3 0 {vdd*floor(bw/8)}
+vload load 0 0
+vcode code_in 0 0
+
+* Device under test
+xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
++ iref en bw0 bw1 bw2 bw3 rfp rfn clk rst_n trim load
++ code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in
++ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5 done choir
+
+* PA driver load: 100 ohm differential in parallel with 1 pF
+rload rfp rfn 100
+cload rfp rfn 1p

@@ -1,0 +1,123 @@
+Design notes
+============
+
+Each entry is a design failure met while the blocks were first brought up, with its cause and
+its fix. Figures come from schematic runs of the bench named, at the corner named.
+
+Baseband filter
+---------------
+
+Biquad DC gain of -1 dB
+   The first biquad read -0.98 dB at DC against the plan's 0 dB (``biquad_ac``, every corner). The
+   cause is the output conductance of the transconductors: gm·ro of sg13_lv_nmos at these drain
+   voltages is about 30 even at l = 2 um, and node 1 carries two cells, so each integrator leaks about
+   Gm/30. The input transconductor is now its own cell, ``choir_gm_in``, with a smaller degeneration.
+   The same losses still hold Q at code 15 near 0.67, which costs no peaking.
+
+Carrier short at fast_hot
+   With Gm1 about 11 % above Gm2 the biquad read 0 dB, and the whole IP gave -13.99 dBm at tt,
+   -13.54 dBm at slow_cold and -15.42 dBm at fast_hot (``tx``), under the specification's -15 dBm at
+   fast_hot. The plan's level budget had assumed -12 dBm. The losses are in the networks, whose switches
+   were made smaller to keep the group-node corner high (see below), and in the coupling to the
+   driver gates. The biquad now gains 1.5 dB: ``choir_gm_in`` runs its tails at 150 uA with a
+   1.6 kohm degeneration (Gm1 about 1.3 times Gm2), and its loads are scaled with the tails. A
+   full-scale input then moves each side of Gm1 by about two thirds of its bias, where a 100 uA cell
+   at that Gm would have been cut off at the peaks. ``biquad_ac`` reads +1.57, +1.58 and +1.49 dB at
+   tt, slow_cold and fast_hot, with the corners unchanged and the worst common-mode phase margin at
+   86.8 deg (``stability``, fast_hot).
+
+Common-mode loop pole on the load gates
+   With every PMOS load of a transconductor on the common-mode control, about 1.4 pF hung on the
+   shared load-gate net and put the loop's second pole near 10 MHz. The loads are now split: a fixed
+   PMOS carries about 78 uA from its own bias, and only a small device (about 22 uA) sits on the
+   control net. The worst phase margin is now 87 deg (``stability``, fast_hot).
+
+Common-mode reference drifting with the supply
+   The first reference, a divider from vdd trimmed by a mirrored current, read 0.64 to 0.76 V across
+   the corners, because its 5 uA leg (w = 2 um) did not track the nb diode (w = 4 um). The reference is
+   now one leg identical to the nb diode, a 2:1 PMOS mirror and a plain current into rppd, and reads
+   0.68 to 0.70 V.
+
+Loop-gain bench cross-coupling
+   With shared bias and input nodes, the AC injection into one biquad copy of the stability bench
+   reached the others and gave false margins of 2 to 6 deg. Each copy now has its own bias diode and
+   source resistors.
+
+Harmonic-rejection path
+-----------------------
+
+Switch capacitance on the group nodes
+   With switches sized for an on-resistance under 5 % of a path, their capacitance put the group-node
+   corner near 400 MHz and the carrier fell to -21 dBm (``rf_path``, tt). The unit switch went from
+   10 um to 2.5 um (l = 0.2 um), which gained about 4 dB. The on-resistance is now 12 % of a path at
+   tt and 26 % at slow_cold. It is in the 2:3:2 ratio like the paths, so HRR3 stays above 50 dB.
+
+Follower gain into the networks
+   On average the network loads each follower with about Ru/2.9, and with the body effect the pair's
+   gain into the network was about 0.63 at 0.12 mA a side. The followers now run at 0.24 mA a side,
+   which gained 1.4 dB and costs 1.44 mA in all.
+
+Driver transconductance
+   The driver input device is 8 um / 0.13 um, giving 1.22 mS at 100 uA instead of about 1 mS, to win
+   back about 1 dB of carrier lost to the heavier group-node load.
+
+Mirror error of the nb bias
+   A 4 um / 1 um copy of the nb diode sinks 11.6 uA, not 10 uA, at a drain voltage of 0.7 V, so the
+   driver units ran at 116 uA. The driver replica in ``choir_bias`` now sits under a cascode held at
+   exactly nb, with the same cascode gate as the driver, and the units run at 100 uA.
+
+Coupling capacitors charged by the operating point
+   A bench whose operating point was taken with the baseband tone at its peak charged the coupling
+   capacitors to an offset that decays over about 150 ns, and the image read -43 dBc. Every bench now
+   starts each baseband side at its common mode and joins the tone at a zero crossing. The image is
+   then below -75 dBc (``rf_path``, every corner).
+
+LO-feedthrough trim
+-------------------
+
+Detector mixer level
+   NMOS sampling switches at the level of the gain pairs' inputs (0.6 to 0.7 V) have about 4 kohm at
+   slow_cold. The mixer now works at 0.28 V, and PMOS followers lift its outputs to 0.67 V for the
+   NMOS pairs.
+
+Detector gain per stage
+   The first stages gave about 10 dB each. Wider pairs (96 um and 64 um at l = 1 um) and longer rppd
+   loads bring them to 16.0 and 15.2 dB at tt (``det_gain``). The sum is 31.2 dB at tt and 33.6 dB at
+   slow_cold, but 28.2 dB at fast_hot, under the specification's 30 dB; that row stays open.
+
+Detector offset
+   The first detector had 5.1 mV of input offset (3 sigma, 20 mismatch samples of the gain stages and
+   followers). Larger followers and pairs and long PMOS mirrors bring it to 3.5 mV, inside the plan's
+   4 mV.
+
+Comparator hysteresis
+   The first comparator ended in a NAND SR latch, which loaded the two StrongARM outputs differently
+   with the stored state and gave 1 to 6 mV of hysteresis. Two equal inverters now buffer the outputs
+   into a NOR latch, and forward and reverse input ramps agree within 0.27 mV.
+
+Comparator start
+   An early latch skew left the operating point metastable (out at 0.56 V at slow_cold). The latch is
+   skewed toward out high and carries a nodeset, and both the operating point and a supply ramp start
+   with out high at every corner.
+
+Comparator offset
+   The offset is 4.0 mV sigma over 20 mismatch samples, so 12 mV at 3 sigma against the plan's 10 mV.
+   A larger input pair (9.6 to 48 um2) and latch (0.9 to 8 um2) moved sigma only from 5.1 to 4.0 mV,
+   so the rest is likely in the precharge and clock devices or the output inverters. This is open.
+
+Simulation
+----------
+
+Trim logic reset at the start of a run
+   The first transmit runs read an LO feedthrough of -15 dBc. The benches released ``rst_n`` at 2 ns,
+   before the first clock edge at 5 ns, and the asynchronous reset of ``choir_trim`` saw no falling
+   edge, so the codes stayed unknown and the bridges drove the DAC switches to mid-rail. The benches
+   now hold ``rst_n`` low across the first clock edge, and the LO feedthrough reads -62 dBc (``tx``,
+   tt).
+
+Transient step and run time
+   The whole IP takes about 1,000 PSP transistors, three times the harmonic-rejection path alone, and
+   ran at 6.6 CPU s per simulated ns with a 5 ps step limit. With a 20 ps limit it runs at 4.9 s/ns,
+   and the carrier, HRR3, HRR5 and image move by less than 0.03 dB (``tx``, tt, both runs on the same
+   netlist). The XSPICE devices of the trim logic would also cut trtol to 1 for the whole circuit;
+   ``set xtrtol=7`` keeps the usual factor, which took a 20 ns run from 237 s to 175 s.

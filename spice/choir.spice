@@ -1,0 +1,17 @@
+* Choir top
+.include choir_analog.spice
+.include choir_logic.spice
+
+.subckt choir vdd vss bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
++ iref en bw0 bw1 bw2 bw3 rfp rfn clk rst_n trim load
++ ci_in0 ci_in1 ci_in2 ci_in3 ci_in4 ci_in5 cq_in0 cq_in1 cq_in2 cq_in3 cq_in4 cq_in5
++ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5 done
+
+xanalog vdd vss bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
++ iref en bw0 bw1 bw2 bw3 rfp rfn ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ den selq swap hold_a hold_b cmp_clk cmp_swap cmp_out choir_analog
+
+xlogic vdd vss clk rst_n en trim load ci_in0 ci_in1 ci_in2 ci_in3 ci_in4 ci_in5
++ cq_in0 cq_in1 cq_in2 cq_in3 cq_in4 cq_in5 cmp_out ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ done den selq swap hold_a hold_b cmp_clk cmp_swap choir_logic
+.ends choir

@@ -1,0 +1,136 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -380 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -360 0 0 {name=p3 lab=inp}
+C {ipin.sym} -600 -340 0 0 {name=p4 lab=inn}
+C {opin.sym} -600 -320 0 0 {name=p5 lab=outp}
+C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
+C {iopin.sym} -600 -280 0 0 {name=p7 lab=n1p}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=n1n}
+C {ipin.sym} -600 -240 0 0 {name=p9 lab=bw0}
+C {ipin.sym} -600 -220 0 0 {name=p10 lab=bw1}
+C {ipin.sym} -600 -200 0 0 {name=p11 lab=bw2}
+C {ipin.sym} -600 -180 0 0 {name=p12 lab=bw3}
+C {ipin.sym} -600 -160 0 0 {name=p13 lab=nb}
+C {opin.sym} -600 -140 0 0 {name=p14 lab=cmo1}
+C {ipin.sym} -600 -120 0 0 {name=p15 lab=cml1}
+C {opin.sym} -600 -100 0 0 {name=p16 lab=cmo2}
+C {ipin.sym} -600 -80 0 0 {name=p17 lab=cml2}
+T {Every cell inverts, so Gm1 and Gm3 take crossed inputs and Gm2 and Gm4 straight ones. Node 1 then follows the input in phase at DC.} -60 -130 0 0 0.2 0.2 {}
+T {integrating node 1} -60 150 0 0 0.2 0.2 {}
+C {xschem/choir_gm_in.sym} 0 260 0 0 {name=x1}
+C {lab_pin.sym} -80 260 0 0 {name=l18 lab=vdd}
+C {lab_pin.sym} -80 280 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} -80 300 0 0 {name=l20 lab=inn}
+C {lab_pin.sym} -80 320 0 0 {name=l21 lab=inp}
+C {lab_pin.sym} -80 340 0 0 {name=l22 lab=n1p}
+C {lab_pin.sym} -80 360 0 0 {name=l23 lab=n1n}
+C {lab_pin.sym} -80 380 0 0 {name=l24 lab=cml1}
+C {lab_pin.sym} -80 400 0 0 {name=l25 lab=nb}
+T {Gm1, input} -80 200 0 0 0.2 0.2 {}
+C {xschem/choir_gm.sym} 400 260 0 0 {name=x2}
+C {lab_pin.sym} 320 260 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 320 280 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 320 300 0 0 {name=l28 lab=outp}
+C {lab_pin.sym} 320 320 0 0 {name=l29 lab=outn}
+C {lab_pin.sym} 320 340 0 0 {name=l30 lab=n1p}
+C {lab_pin.sym} 320 360 0 0 {name=l31 lab=n1n}
+C {lab_pin.sym} 320 380 0 0 {name=l32 lab=cml1}
+C {lab_pin.sym} 320 400 0 0 {name=l33 lab=nb}
+T {Gm2, feedback} 320 200 0 0 0.2 0.2 {}
+C {xschem/choir_capbank.sym} 800 260 0 0 {name=x5}
+C {lab_pin.sym} 720 260 0 0 {name=l34 lab=vss}
+C {lab_pin.sym} 720 280 0 0 {name=l35 lab=n1p}
+C {lab_pin.sym} 720 300 0 0 {name=l36 lab=n1n}
+C {lab_pin.sym} 720 320 0 0 {name=l37 lab=bw0}
+C {lab_pin.sym} 720 340 0 0 {name=l38 lab=bw1}
+C {lab_pin.sym} 720 360 0 0 {name=l39 lab=bw2}
+C {lab_pin.sym} 720 380 0 0 {name=l40 lab=bw3}
+T {C1, two banks} 720 200 0 0 0.2 0.2 {}
+C {xschem/choir_capbank.sym} 1200 260 0 0 {name=x6}
+C {lab_pin.sym} 1120 260 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1120 280 0 0 {name=l42 lab=n1p}
+C {lab_pin.sym} 1120 300 0 0 {name=l43 lab=n1n}
+C {lab_pin.sym} 1120 320 0 0 {name=l44 lab=bw0}
+C {lab_pin.sym} 1120 340 0 0 {name=l45 lab=bw1}
+C {lab_pin.sym} 1120 360 0 0 {name=l46 lab=bw2}
+C {lab_pin.sym} 1120 380 0 0 {name=l47 lab=bw3}
+C {xschem/choir_cmfb.sym} 1600 260 0 0 {name=x8}
+C {lab_pin.sym} 1520 260 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 1520 280 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 1520 300 0 0 {name=l50 lab=n1p}
+C {lab_pin.sym} 1520 320 0 0 {name=l51 lab=n1n}
+C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=cmo1}
+C {lab_pin.sym} 1520 360 0 0 {name=l53 lab=nb}
+T {node 1 common mode} 1520 200 0 0 0.2 0.2 {}
+T {integrating node 2, output} -60 710 0 0 0.2 0.2 {}
+C {xschem/choir_gm.sym} 0 820 0 0 {name=x3}
+C {lab_pin.sym} -80 820 0 0 {name=l54 lab=vdd}
+C {lab_pin.sym} -80 840 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} -80 860 0 0 {name=l56 lab=n1n}
+C {lab_pin.sym} -80 880 0 0 {name=l57 lab=n1p}
+C {lab_pin.sym} -80 900 0 0 {name=l58 lab=outp}
+C {lab_pin.sym} -80 920 0 0 {name=l59 lab=outn}
+C {lab_pin.sym} -80 940 0 0 {name=l60 lab=cml2}
+C {lab_pin.sym} -80 960 0 0 {name=l61 lab=nb}
+T {Gm3} -80 760 0 0 0.2 0.2 {}
+C {xschem/choir_gm.sym} 400 820 0 0 {name=x4}
+C {lab_pin.sym} 320 820 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 320 840 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 320 860 0 0 {name=l64 lab=outp}
+C {lab_pin.sym} 320 880 0 0 {name=l65 lab=outn}
+C {lab_pin.sym} 320 900 0 0 {name=l66 lab=outp}
+C {lab_pin.sym} 320 920 0 0 {name=l67 lab=outn}
+C {lab_pin.sym} 320 940 0 0 {name=l68 lab=cml2}
+C {lab_pin.sym} 320 960 0 0 {name=l69 lab=nb}
+T {Gm4, damping} 320 760 0 0 0.2 0.2 {}
+C {xschem/choir_capbank.sym} 800 820 0 0 {name=x7}
+C {lab_pin.sym} 720 820 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 720 840 0 0 {name=l71 lab=outp}
+C {lab_pin.sym} 720 860 0 0 {name=l72 lab=outn}
+C {lab_pin.sym} 720 880 0 0 {name=l73 lab=bw0}
+C {lab_pin.sym} 720 900 0 0 {name=l74 lab=bw1}
+C {lab_pin.sym} 720 920 0 0 {name=l75 lab=bw2}
+C {lab_pin.sym} 720 940 0 0 {name=l76 lab=bw3}
+T {C2 = C1 / 2 for Q = 0.707} 720 760 0 0 0.2 0.2 {}
+C {xschem/choir_cmfb.sym} 1200 820 0 0 {name=x9}
+C {lab_pin.sym} 1120 820 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 1120 840 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1120 860 0 0 {name=l79 lab=outp}
+C {lab_pin.sym} 1120 880 0 0 {name=l80 lab=outn}
+C {lab_pin.sym} 1120 900 0 0 {name=l81 lab=cmo2}
+C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
+T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
+T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
+C {lab_pin.sym} 0 1410 0 0 {name=l84 lab=vss}
+T {balances C2 / C1 against the node loads} -40 1425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 1350 0 0 {name=l85 lab=n1n}
+C {lab_pin.sym} 160 1410 0 0 {name=l86 lab=vss}
+T {estimated wire loads} -60 1530 0 0 0.2 0.2 {}
+T {estimated wire loads, routes across the capacitor array} -60 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1640 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 1610 0 0 {name=l87 lab=n1p}
+C {lab_pin.sym} 0 1670 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 1640 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 160 1610 0 0 {name=l89 lab=n1n}
+C {lab_pin.sym} 160 1670 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 320 1640 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 320 1610 0 0 {name=l91 lab=outp}
+C {lab_pin.sym} 320 1670 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 480 1640 0 0 {name=C6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 480 1610 0 0 {name=l93 lab=outn}
+C {lab_pin.sym} 480 1670 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 640 1640 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 640 1610 0 0 {name=l95 lab=cml1}
+C {lab_pin.sym} 640 1670 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 1640 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 800 1610 0 0 {name=l97 lab=cml2}
+C {lab_pin.sym} 800 1670 0 0 {name=l98 lab=vss}

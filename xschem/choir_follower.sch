@@ -1,0 +1,43 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Choir follower pair} -400 -700 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -580 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=inp}
+C {ipin.sym} -400 -520 0 0 {name=p4 lab=inn}
+C {opin.sym} -400 -500 0 0 {name=p5 lab=outp}
+C {opin.sym} -400 -480 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -460 0 0 {name=p7 lab=nb}
+T {followers} 260 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M1 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 280 0 0 0 {name=l2 lab=inp}
+C {lab_pin.sym} 320 30 0 0 {name=l3 lab=outp}
+C {lab_pin.sym} 320 0 0 0 {name=l4 lab=vss}
+T {240 uA, output 0.38 V at tt} 360 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 120 0 0 {name=M2 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 90 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 280 120 0 0 {name=l6 lab=inn}
+C {lab_pin.sym} 320 150 0 0 {name=l7 lab=outn}
+C {lab_pin.sym} 320 120 0 0 {name=l8 lab=vss}
+T {sinks} 560 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=outp}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=nb}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vss}
+T {24 x nb, 240 uA} 660 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=M4 l=1u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 90 0 0 {name=l13 lab=outn}
+C {lab_pin.sym} 580 120 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 620 150 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 620 120 0 0 {name=l16 lab=vss}
+T {2fLO reservoir} 860 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=outp}
+C {lab_pin.sym} 900 30 0 0 {name=l18 lab=outn}
+T {Supplies the 2fLO current pulses of the network, so the followers carry only its baseband load} 960 -40 0 0 0.15 0.15 {}
