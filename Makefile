@@ -28,10 +28,10 @@ sim: all
 # Runs too long for CI, recorded with their failures in runs/long.txt
 long: all
 	@mkdir -p runs
-	@echo "# Written by make long (LONG_CORNERS=$(LONG_CORNERS)) from signoff/long/choir_long.toml" >runs/long.txt
+	@echo "# Written by make long (LONG_CORNERS=$(LONG_CORNERS)) from runs/long.toml" >runs/long.txt
 	@for bench in det_axis_band; do \
 	  echo "## $$bench" >>runs/long.txt; \
-	  signoff sim signoff/long/choir_long.toml $$bench --corner $(LONG_CORNERS) >>runs/long.txt 2>&1; \
+	  signoff sim runs/long.toml $$bench --corner $(LONG_CORNERS) >>runs/long.txt 2>&1; \
 	  echo "exit status $$?" >>runs/long.txt; \
 	done
 	@cat runs/long.txt

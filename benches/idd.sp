@@ -2,6 +2,12 @@ Choir supply current in transmit and in trim
 .include ip_bench.spice
 .include ../spice/choir.spice
 
+* Device under test
+xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
++ iref en bw0 bw1 bw2 bw3 rfp rfn clk rst_n trim load
++ code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in
++ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5 done choir
+
 * Baseband held at its common mode; trim raised at 20 ns, so den rises at the 80 ns clock edge
 .param amp1=0
 ven en 0 {vdd}
@@ -10,16 +16,23 @@ vtrim trim 0 pwl(0 0 20n 0 20.1n {vdd})
 .save i(vdd) v(xdut.den)
 
 * Average over whole LO periods before and after the detector is on
-.meas tran idd_tx_ma avg par('-i(vdd)*1000') from=10n to=55n
-.meas tran idd_trim_ma avg par('-i(vdd)*1000') from=115n to=160n
+.meas tran idd_tx avg i(vdd) from=10n to=55n
+.meas tran idd_trim avg i(vdd) from=115n to=160n
 .meas tran den_low max v(xdut.den) from=10n to=55n
 .meas tran den_high min v(xdut.den) from=110n to=160n
 
 .control
 tran 20p 160n 0 20p
 
-* Report only when the detector really was off, then on
-let idd_ma = max(idd_tx_ma, idd_trim_ma)
+* Take the larger of the two, and report it only when the detector really was off, then on
+let idd_tx_ma = -1000*idd_tx
+let idd_trim_ma = -1000*idd_trim
+print idd_tx_ma
+print idd_trim_ma
+let idd_ma = idd_tx_ma
+if idd_trim_ma > idd_tx_ma
+  let idd_ma = idd_trim_ma
+end
 if den_low < 0.1
   if den_high > 0.5
     print idd_ma

@@ -1,6 +1,33 @@
 Choir third-order intermodulation, tones at 10 and 12.5 MHz
 .include ip_bench.spice
-.include ../spice/choir.spice
+.include ../spice/choir_analog.spice
+
+* Analog top with its trim codes at mid-scale, the state the trim logic holds after reset.
+* The logic runs in d_cosim, which stalls after ngspice's reset, and this bench needs a reset to
+* set its tone level; in transmit the logic only holds its codes, so the bench holds them instead.
+xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
++ iref en bw0 bw1 bw2 bw3 rfp rfn ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ den selq swap hold_a hold_b cmp_clk cmp_swap cmp_out choir_analog
+vcodehigh codehigh 0 {vdd}
+rci5 codehigh ci5 1k
+rcq5 codehigh cq5 1k
+rci4 ci4 0 1k
+rci3 ci3 0 1k
+rci2 ci2 0 1k
+rci1 ci1 0 1k
+rci0 ci0 0 1k
+rcq4 cq4 0 1k
+rcq3 cq3 0 1k
+rcq2 cq2 0 1k
+rcq1 cq1 0 1k
+rcq0 cq0 0 1k
+rden den 0 1k
+rselq selq 0 1k
+rswap swap 0 1k
+rhold_a hold_a 0 1k
+rhold_b hold_b 0 1k
+rcmp_clk cmp_clk 0 1k
+rcmp_swap cmp_swap 0 1k
 
 * Transmit: enabled, no trim
 ven en 0 {vdd}

@@ -45,7 +45,7 @@ rbin bbisn bbi_n 500
 rbqp bbqsp bbq_p 500
 rbqn bbqsn bbq_n 500
 
-* Logic inputs: 40 MHz clock, reset held across the first clock edge (5 ns), bandwidth code
+* Logic inputs: 40 MHz clock, reset held across the first clock edge (5 ns), bandwidth code, no load
 vclk clks 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
@@ -55,12 +55,6 @@ vbw2 bw2 0 {vdd*(floor(bw/4)-2*floor(bw/8))}
 vbw3 bw3 0 {vdd*floor(bw/8)}
 vload load 0 0
 vcode code_in 0 0
-
-* Device under test
-xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
-+ iref en bw0 bw1 bw2 bw3 rfp rfn clk rst_n trim load
-+ code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in
-+ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5 done choir
 
 * PA driver load: 100 ohm differential in parallel with 1 pF
 rload rfp rfn 100
