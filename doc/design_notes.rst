@@ -121,3 +121,20 @@ Transient step and run time
    and the carrier, HRR3, HRR5 and image move by less than 0.03 dB (``tx``, tt, both runs on the same
    netlist). The XSPICE devices of the trim logic would also cut trtol to 1 for the whole circuit;
    ``set xtrtol=7`` keeps the usual factor, which took a 20 ns run from 237 s to 175 s.
+
+Trim logic after a reset of the simulator
+   A bench that changes a parameter with ``alterparam`` and ``reset`` and runs a second transient
+   stalled in its second run: ngspice's d_cosim does not come back from the reset (a 6 ns test of
+   ``im3`` slept with no CPU time). The start-up runs are therefore two decks, one from zero and one
+   with the loops preset to opposite rails, and the ``im3`` bench, which needs a reset to set its
+   tone level, drives the analog top with the mid-scale codes that the logic holds after its own
+   reset.
+
+Supply-current measure
+   The first ``idd`` deck read its ``.meas`` results as vectors in its control block, where they do
+   not exist, so it printed no current. The averages are now taken with the control-language
+   ``meas`` command. The transmit current is 12.1 mA at tt (``idd``).
+
+Start-up run time
+   With the LO frozen the start-up run still takes about 0.65 CPU s per simulated ns (1,615 s for
+   2.5 us at tt, on a loaded machine), so each run is held to 2.5 us and the benches allow an hour.

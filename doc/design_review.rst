@@ -38,7 +38,8 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
      - LRR row
      - Sampling mixer with at least 1 pF on each output, sets moved 90 deg earlier, two passes,
        axis measured and fed to the model.
-     - ``det_axis`` at every corner: fitted I and Q axes at 432, 600 and 864 MHz.
+     - ``det_axis`` at every corner at 600 MHz in CI; ``make long`` runs it at 432 and 864 MHz at
+       every corner and records the fitted axes in ``runs/long.txt``.
    * - DR4
      - One resistively loaded pair cannot give 30 dB at 1.2 V.
      - Detector gain
@@ -70,8 +71,8 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
        out the seeds.
      - CI time
      - Start-up with the LO static in a legal state; one short transient a seed.
-     - Every transient bench prints ``cpu_s_per_ns`` or its analysis time; the README records them
-       and the CI total.
+     - The whole-IP transient benches print ``cpu_s_per_ns``; the README records them and the CI
+       total.
    * - DR9
      - Dropping one unit of one path leaves HRR3 at 36 to 48 dB, so that planted fault is not
        caught.

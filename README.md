@@ -24,7 +24,59 @@ feedthrough under a synthesisable sequencer.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic simulation of the whole IP (or of the block named) at
+transistor level, with junction areas from the kit's models and estimated wire loads. They come from
+one `signoff run signoff/choir.toml` in a fresh clone of the repository (the CI check run), except
+the supply current, which was measured by `signoff sim` of the `idd` bench at each corner after its
+measure was mended. No figure here comes from the model or from an extracted layout: neither exists
+yet.
+
+| Row | Bench | Specification | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| function_tt, function: carrier at fLO+fBB | tx | >= -15 dBm | -12.66 | -12.25 | -14.23 |
+| hrr3 | tx | >= 45 dB | 52.6 | 52.5 | 53.8 |
+| hrr5 | tx | >= 45 dB | 71.0 | 68.8 | 70.8 |
+| hrr3_stretch | tx | >= 55 dB (stretch) | 52.6 | 52.5 | 53.8 |
+| fundamental_band at 432 MHz | band | >= -15 dBm | -11.71 | -11.29 | -13.35 |
+| fundamental_band at 864 MHz | band | >= -15 dBm | -14.87 | -14.69 | -16.27 |
+| im3 | im3 | <= -45 dBc | -24.4 | -27.1 | -20.2 |
+| im3_level (both tones) | im3 | -18.5 to -17.5 dBm | -18.38, -18.59 | -18.27, -18.56 | -19.18, -19.46 |
+| supply_current (1.2 V, 27 C) | idd | <= 20 mA | 12.1 | 11.9 | 12.4 |
+| stability (least phase margin) | stability | >= 45 deg | 87.5 | 88.6 | 86.8 |
+| startup | startup | <= 2000 ns | 1075 | 1306 | 850 |
+| startup_rails | startup_rails | <= 2000 ns | 1047 | 1302 | 788 |
+| sideband_sense (Q sign flipped) | tx | >= 20 dB | +63.4 | | |
+| dc_headroom | op | >= 0 V | +0.022 | -0.128 | -0.088 |
+| standby_current (en low) | standby | <= 1 uA | 0.63 | 0.06 | 22.3 |
+| detector_gain | det_gain | >= 30 dB | 31.2 | 33.6 | 28.2 |
+| trim_decisions (wrong of four) | decision | 0 | 0, run stopped | 0, run stopped | 0, run stopped |
+| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 39.1, 39.3 | 43.8, 43.9 | 35.9, 36.1 |
+
+HRR3 and HRR5 are the carrier at 610 MHz over the products at 1790 and 3010 MHz, with a 10 MHz
+full-scale tone. The `decision` runs stop with "timestep too small" at 2.175 us at every corner, and
+the four decisions that each printed before the stop are all right; the row counts as failed. The 864 MHz carrier
+misses at fast_hot, and the two-tone rows miss everywhere; the
+reasons, with every other open item, are in `signoff/pending`, which CI prints. The design notes in
+`doc/design_notes.rst` give the causes of the failures met so far, and `doc/design_review.rst` maps
+each finding of the plan's review to the bench that covers it. The rows of the real-number model
+(mismatch HRR, LRR, model agreement), the logic's sign-off rows and the drawn driver array are not
+built yet.
+
+### Run time
+
+Each transient bench prints its CPU seconds per simulated nanosecond (design review DR8). In the CI
+check run, with eight runs at once on eight cores:
+
+| Bench | Simulated | CPU s/ns |
+|---|---|---|
+| tx (600 MHz) | 200 ns | 3.6 to 3.7 |
+| band (432 / 864 MHz) | 183 ns | 2.8 to 3.0 / 4.8 |
+| im3 | 150 ns + 450 ns | 3.3 to 3.8 |
+| idd | 160 ns | 6.1 (from `signoff sim`, three corners at once) |
+| startup | 2.5 us, LO frozen | 0.65 |
+
+The CI check run took 84 minutes in all (550 CPU minutes). The `im3` runs take about 35 CPU minutes
+each and the start-up runs about 27, so the whole run is well over the 30 minutes that CI aims at.
 
 ## Ports
 
