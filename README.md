@@ -72,7 +72,7 @@ check run, with eight runs at once on eight cores:
 | tx (600 MHz) | 200 ns | 3.6 to 3.7 |
 | band (432 / 864 MHz) | 183 ns | 2.8 to 3.0 / 4.8 |
 | im3 | 150 ns + 450 ns | 3.3 to 3.8 |
-| idd | 160 ns | 6.1 (from `signoff sim`, three corners at once) |
+| idd | 160 ns | 4.6 (from `signoff sim`, three corners at once) |
 | startup | 2.5 us, LO frozen | 0.65 |
 
 The CI check run took 84 minutes in all (550 CPU minutes). The `im3` runs take about 35 CPU minutes
