@@ -1,12 +1,6 @@
 Choir supply current with the enable low
 .include ip_bench.spice
-.include ../spice/choir.spice
-
-* Device under test
-xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
-+ iref en bw0 bw1 bw2 bw3 rfp rfn clk rst_n trim load
-+ code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in code_in
-+ ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5 done choir
+.include ip_dut.spice
 
 * Disabled, LO frozen in a legal state, baseband at its common mode
 .param lorun=0 amp1=0
