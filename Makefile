@@ -8,8 +8,10 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists rtl test main signoff sim long clean
+.PHONY: all netlists rtl test main signoff sim long crossed mc clean
 LONG_CORNERS ?= tt,slow_cold,fast_hot
+CROSSED_CORNERS ?= slow_hot_low,fast_cold,fast_hot_low,slow_bcs,fast_wcs
+CROSSED_BENCHES ?= biquad_ac stability trimdac_dc det_gain op standby rf_path startup
 
 all: netlists rtl
 
@@ -35,6 +37,24 @@ long: all
 	  echo "exit status $$?" >>runs/long.txt; \
 	done
 	@cat runs/long.txt
+
+# Each block's shortest bench at the crossings that the locked corners leave out, in runs/crossed.txt
+crossed: all
+	@mkdir -p runs
+	@echo "# Written by make crossed (CROSSED_CORNERS=$(CROSSED_CORNERS)) from runs/crossed.toml" >runs/crossed.txt
+	@for bench in $(CROSSED_BENCHES); do \
+	  echo "## $$bench" >>runs/crossed.txt; \
+	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED_CORNERS) >>runs/crossed.txt 2>&1; \
+	  echo "exit status $$?" >>runs/crossed.txt; \
+	done
+	@cat runs/crossed.txt
+
+# The whole IP at typical over five fixed mismatch seeds, in runs/mc.txt
+mc: all
+	@mkdir -p runs
+	@echo "# Written by make mc: tx at tt over five fixed mismatch seeds (signoff sim --samples 5)" >runs/mc.txt
+	signoff sim signoff/choir.toml tx --corner tt --samples 5 >>runs/mc.txt 2>&1; echo "exit status $$?" >>runs/mc.txt
+	@cat runs/mc.txt
 
 # Every check of every configuration
 signoff: all

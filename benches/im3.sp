@@ -33,7 +33,7 @@ rcmp_swap cmp_swap 0 1k
 ven en 0 {vdd}
 vtrim trim 0 0
 
-.param amp1=0.075 amp2=0 f1=10e6 f2=12.5e6
+.param amp1=0.13 amp2=0 f1=10e6 f2=12.5e6
 .option method=gear reltol=1e-4
 .save v(rfp) v(rfn)
 
@@ -41,30 +41,59 @@ vtrim trim 0 0
 set nfreqs=250
 set fourgridsize=65536
 
-* Find the gain with one 10 MHz tone at half scale, over the last 100 ns (5000 steps of 20 ps)
-tran 20p 150n 0 20p
+* Find the gain with one tone whose compression matches each of the two tones at -18 dBm (a
+* single tone of sqrt(3) times their amplitude, to third order). With I = cos and Q = -sin its
+* envelope is flat, so 20 periods of the carrier after 52 ns give its amplitude; the step puts
+* exactly 80 points in a period.
+tran 20.4918p 85n 0 20p
 linearize v(rfp) v(rfn)
 let vout = v(rfp)-v(rfn)
 let last = length(vout)-1
-let first = last-5000
-let window = vout[first,last]
-let moment = time[first,last]
+let first = last-1600
+let window = vout[first,last-1]
+let moment = time[first,last-1]
 let inphase = 2*mean(window*cos(2*pi*610e6*moment))
 let quadrature = 2*mean(window*sin(2*pi*610e6*moment))
-let gain = sqrt(inphase^2+quadrature^2)/0.075
+let gain = sqrt(inphase^2+quadrature^2)/0.13
 print gain
+set gainvalue = $&gain
 
-* Set each tone for -18 dBm into 100 ohm, then run both over their 400 ns common period after 50 ns
-let tone = sqrt(2*100*1e-3*10^(-1.8))/gain
-print tone
-alterparam amp1 = $&tone
-alterparam amp2 = $&tone
-reset
-tran 20p 450n 0 20p
-let vout = v(rfp)-v(rfn)
+* Set each tone for -18 dBm into 100 ohm and run both over their 400 ns common period after 50 ns;
+* a tone more than 0.35 dB off takes one more run at corrected amplitudes. The loop's values
+* live in the constant plot, which every run's plot can see.
+setplot const
+let simulated = 85
+let target = sqrt(2*100*1e-3*10^(-1.8))
+let tone = target/$gainvalue
+let other = tone
+let attempt = 0
+while attempt < 2
+  alterparam amp1 = $&tone
+  alterparam amp2 = $&other
+  reset
+  tran 20p 450n 0 20p
+  let simulated = simulated + 450
+  linearize v(rfp) v(rfn)
+  let vout = v(rfp)-v(rfn)
+  let last = length(vout)-1
+  let first = last-20000
+  let window = vout[first,last-1]
+  let moment = time[first,last-1]
+  let one = 2*sqrt(mean(window*cos(2*pi*610e6*moment))^2+mean(window*sin(2*pi*610e6*moment))^2)
+  let two = 2*sqrt(mean(window*cos(2*pi*612.5e6*moment))^2+mean(window*sin(2*pi*612.5e6*moment))^2)
+  let error_db = 20*log10(one/target)
+  let other_error_db = 20*log10(two/target)
+  print tone other error_db other_error_db
+  if abs(error_db) < 0.35 and abs(other_error_db) < 0.35
+    break
+  end
+  let tone = tone/10^(error_db/20)
+  let other = other/10^(other_error_db/20)
+  let attempt = attempt + 1
+end
 fourier 2.5e6 vout
 
-let sim_ns = 600
+let sim_ns = simulated
 print sim_ns
 rusage time
 .endc

@@ -1,6 +1,6 @@
 * Choir bench sources and load
 
-.param flo=600e6 tlo={1/flo} tedge=37.5p lorun=1
+.param flo=600e6 tlo={1/flo} tedge=37.5p lorun=1 lofreeze={1-lorun}
 .param bbcm=0.7 f1=10e6 amp1=0.15 f2=12.5e6 amp2=0 qsign=-1
 .param bw=0 tclk=25n trst=12n
 
@@ -11,15 +11,16 @@ iiref vref iref 20u
 
 * Eight LO phases, 30 ps 10-90 % edges, 50 ohm each
 * Phases 180 to 315 start high, so the LO is in its steady state from the first instant.
-* lorun 0 freezes the LO in that legal state.
-vlo0 los0 0 pulse(0 {vdd*lorun} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo45 los45 0 pulse(0 {vdd*lorun} {tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo90 los90 0 pulse(0 {vdd*lorun} {2*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo135 los135 0 pulse(0 {vdd*lorun} {3*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo180 los180 0 pulse({vdd} {vdd*(1-lorun)} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo225 los225 0 pulse({vdd} {vdd*(1-lorun)} {tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo270 los270 0 pulse({vdd} {vdd*(1-lorun)} {2*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlo315 los315 0 pulse({vdd} {vdd*(1-lorun)} {3*tlo/8} {tedge} {tedge} {tlo/2-tedge} {tlo})
+* lorun 0 freezes the LO in that legal state, and delays its edges by a second: a pulse source
+* with equal levels still sets a breakpoint at every edge, and those set the start-up run's step.
+vlo0 los0 0 pulse(0 {vdd*lorun} {lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo45 los45 0 pulse(0 {vdd*lorun} {tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo90 los90 0 pulse(0 {vdd*lorun} {2*tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo135 los135 0 pulse(0 {vdd*lorun} {3*tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo180 los180 0 pulse({vdd} {vdd*(1-lorun)} {lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo225 los225 0 pulse({vdd} {vdd*(1-lorun)} {tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo270 los270 0 pulse({vdd} {vdd*(1-lorun)} {2*tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlo315 los315 0 pulse({vdd} {vdd*(1-lorun)} {3*tlo/8+lofreeze} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlo0 los0 lo0 50
 rlo45 los45 lo45 50
 rlo90 los90 lo90 50

@@ -2,6 +2,7 @@
 """Drain headroom of every conducting transistor at the operating point"""
 
 import argparse
+import fnmatch
 import math
 import os
 import re
@@ -9,7 +10,6 @@ import sys
 from pathlib import Path
 
 MIN_CURRENT = 1e-6
-SWITCH_SHARE = 1 / 3
 FIELDS = ("ids", "vds", "vdss", "vsat", "vgt")
 
 
@@ -38,22 +38,54 @@ def read_devices(text):
     return devices
 
 
-def margins(devices):
-    """Vds - Vdsat of the conducting transistors, smallest first.
+def read_switches(path):
+    """[(pattern, role)] from a list of switches, one glob pattern and its role a line."""
+    if not path.is_file():
+        raise MeasureError(f"no switch list at {path}")
+    switches = []
+    for number, line in enumerate(path.read_text().split("\n"), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise MeasureError(f"{path.name} line {number} has a pattern and no role")
+        switches.append((words[0], words[1]))
+    return switches
 
-    A switch works in triode by design and is left out: its drain voltage is under a third of its
-    gate overdrive, so its channel is nearly uniform.
+
+def instance(name):
+    """Instance path of a device in the table: n.xdut.x1.xm3.nsg13_lv_nmos gives xdut.x1.xm3."""
+    parts = name.split(".")
+    return ".".join(parts[1:-1]) if len(parts) > 2 else name
+
+
+def split_switches(devices, switches):
+    """Named switches {device: role}, and every other device.
+
+    Each pattern must name at least one device, so that a list left behind by a changed circuit fails.
     """
-    chosen = {name: values["vsat"] for name, values in devices.items()
-              if abs(values["ids"]) >= MIN_CURRENT and abs(values["vds"]) >= SWITCH_SHARE * values["vgt"]}
+    named = {}
+    for pattern, role in switches:
+        hits = [name for name in devices if fnmatch.fnmatchcase(instance(name), pattern)]
+        if not hits:
+            raise MeasureError(f"switch pattern {pattern} ({role}) names no transistor")
+        named.update((name, role) for name in hits)
+    return named, {name: values for name, values in devices.items() if name not in named}
+
+
+def margins(devices):
+    """Vds - Vdsat of the conducting transistors, smallest first."""
+    chosen = {name: values["vsat"] for name, values in devices.items() if abs(values["ids"]) >= MIN_CURRENT}
     if not chosen:
-        raise MeasureError("no transistor carries current outside a switch")
+        raise MeasureError("no transistor carries current outside the named switches")
     return sorted(chosen.items(), key=lambda item: item[1])
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--log", help="ngspice log (default: run.log in $SIGNOFF_DIR)")
+    parser.add_argument("--switches", required=True, help="list of the circuit's switches: a glob pattern and its role a line")
     parser.add_argument("--list", type=int, default=40, help="how many of the smallest margins to list")
     args = parser.parse_args(arguments)
 
@@ -62,12 +94,16 @@ def main(arguments=None):
         if not path.is_file():
             raise MeasureError(f"no log at {path}")
         print(f"reading transistor tables in {path}", file=sys.stderr)
-        ranked = margins(read_devices(path.read_text(errors="replace")))
+        named, others = split_switches(read_devices(path.read_text(errors="replace")), read_switches(Path(args.switches)))
+        ranked = margins(others)
     except MeasureError as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
 
-    print(f"{len(ranked)} transistors conduct outside switches; smallest Vds - Vdsat first:")
+    print(f"{len(named)} named switches left out, by role:")
+    for role in dict.fromkeys(named.values()):
+        print(f"  {sum(1 for each in named.values() if each == role):4d}  {role}")
+    print(f"{len(ranked)} other transistors conduct; smallest Vds - Vdsat first:")
     for name, margin in ranked[:args.list]:
         print(f"  {margin * 1000:8.1f} mV  {name}")
     print(f"headroom_min_v = {ranked[0][1]:.6g}")

@@ -1,0 +1,41 @@
+import subprocess
+import sys
+
+from conftest import ROOT
+
+
+def runtime(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "runtime.py"), str(folder)],
+                          capture_output=True, text=True, timeout=60)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    return done.returncode, figures, done.stdout
+
+
+def write(folder, bench, corner, text):
+    (folder / bench / corner).mkdir(parents=True)
+    (folder / bench / corner / "run.log").write_text(text)
+
+
+def test_totals_and_longest_first(tmp_path):
+    write(tmp_path, "tx", "tt", "sim_ns = 200\nTotal analysis time (seconds) = 600\n")
+    write(tmp_path, "im3", "tt", "Total analysis time (seconds) = 10\nsim_ns = 535\nTotal analysis time (seconds) = 1800\n")
+    write(tmp_path, "op", "tt", "no timing here\n")
+    code, figures, text = runtime(tmp_path)
+    assert code == 0, text
+    assert figures["runs"] == "3" and figures["runs_without_analysis_time"] == "1"
+    assert float(figures["cpu_minutes_total"]) == 40
+    assert float(figures["cpu_minutes_longest"]) == 30
+    assert float(figures["simulated_ns_total"]) == 735
+    rows = [line for line in text.splitlines() if line.startswith(("tx", "im3"))]
+    assert rows[0].startswith("im3") and rows[1].startswith("tx")
+
+
+def test_empty_folder_fails(tmp_path):
+    code, figures, _ = runtime(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_garbled_time_fails(tmp_path):
+    write(tmp_path, "tx", "tt", "sim_ns = 200\nTotal analysis time (seconds) = lots\n")
+    code, figures, _ = runtime(tmp_path)
+    assert code != 0 and not figures
