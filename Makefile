@@ -8,10 +8,10 @@ NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all netlists rtl test main signoff sim long clean
+.PHONY: all netlists rtl layout test main signoff sim long clean
 LONG_CORNERS ?= tt,slow_cold,fast_hot
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Tests: measurement scripts and trim logic
 test: all
@@ -49,6 +49,15 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(CURDIR)/build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s build/xschem/$*.spice || { echo "xschem wrote no netlist for $<"; cat build/xschem/$*.log; exit 1; }
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.spice >$@
+
+# Drawn driver array, written by Magic from its script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/choir_drv_array.gds
+
+build/layout/choir_drv_array.gds: layout/choir_drv_array.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/choir_drv_array.log 2>&1 || { cat build/layout/choir_drv_array.log; exit 1; }
+	@grep '^choir_drv_array:' build/layout/choir_drv_array.log
 
 # Trim logic for the co-simulation in ngspice
 rtl: build/logic/choir_trim.vvp

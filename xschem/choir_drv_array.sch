@@ -265,50 +265,3 @@ C {lab_pin.sym} 1740 710 0 0 {name=l201 lab=qc_n}
 C {lab_pin.sym} 1740 730 0 0 {name=l202 lab=vcas}
 C {lab_pin.sym} 1740 750 0 0 {name=l203 lab=rfp}
 C {lab_pin.sym} 1740 770 0 0 {name=l204 lab=rfn}
-T {estimated wire loads} 2060 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CWRFP model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2100 -30 0 0 {name=l205 lab=rfp}
-C {lab_pin.sym} 2100 30 0 0 {name=l206 lab=vss}
-T {output bus across 34 units} 2160 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 120 0 0 {name=CWRFN model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2100 90 0 0 {name=l207 lab=rfn}
-C {lab_pin.sym} 2100 150 0 0 {name=l208 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 240 0 0 {name=CWCAS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2100 210 0 0 {name=l209 lab=vcas}
-C {lab_pin.sym} 2100 270 0 0 {name=l210 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 360 0 0 {name=CWiap model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 330 0 0 {name=l211 lab=ia_p}
-C {lab_pin.sym} 2100 390 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 480 0 0 {name=CWian model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 450 0 0 {name=l213 lab=ia_n}
-C {lab_pin.sym} 2100 510 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CWibp model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l215 lab=ib_p}
-C {lab_pin.sym} 2100 630 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 720 0 0 {name=CWibn model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 690 0 0 {name=l217 lab=ib_n}
-C {lab_pin.sym} 2100 750 0 0 {name=l218 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 840 0 0 {name=CWicp model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 810 0 0 {name=l219 lab=ic_p}
-C {lab_pin.sym} 2100 870 0 0 {name=l220 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 960 0 0 {name=CWicn model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 930 0 0 {name=l221 lab=ic_n}
-C {lab_pin.sym} 2100 990 0 0 {name=l222 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1080 0 0 {name=CWqap model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1050 0 0 {name=l223 lab=qa_p}
-C {lab_pin.sym} 2100 1110 0 0 {name=l224 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CWqan model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 0 {name=l225 lab=qa_n}
-C {lab_pin.sym} 2100 1230 0 0 {name=l226 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1320 0 0 {name=CWqbp model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1290 0 0 {name=l227 lab=qb_p}
-C {lab_pin.sym} 2100 1350 0 0 {name=l228 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1440 0 0 {name=CWqbn model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1410 0 0 {name=l229 lab=qb_n}
-C {lab_pin.sym} 2100 1470 0 0 {name=l230 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1560 0 0 {name=CWqcp model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1530 0 0 {name=l231 lab=qc_p}
-C {lab_pin.sym} 2100 1590 0 0 {name=l232 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1680 0 0 {name=CWqcn model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 2100 1650 0 0 {name=l233 lab=qc_n}
-C {lab_pin.sym} 2100 1710 0 0 {name=l234 lab=vss}

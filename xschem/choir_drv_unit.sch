@@ -35,10 +35,3 @@ C {lab_pin.sym} 620 90 0 0 {name=l13 lab=outp}
 C {lab_pin.sym} 580 120 0 0 {name=l14 lab=vcas}
 C {lab_pin.sym} 620 150 0 0 {name=l15 lab=midp}
 C {lab_pin.sym} 620 120 0 0 {name=l16 lab=vss}
-T {estimated wire loads} 860 -80 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l17 lab=midn}
-C {lab_pin.sym} 900 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 120 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 90 0 0 {name=l19 lab=midp}
-C {lab_pin.sym} 900 150 0 0 {name=l20 lab=vss}
