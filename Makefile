@@ -52,12 +52,17 @@ build/netlist/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS)
 
 # Drawn driver array, written by Magic from its script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/choir_drv_array.gds
+layout: build/layout/choir_drv_array.gds build/layout/choir_drv_array.sim.spice
 
 build/layout/choir_drv_array.gds: layout/choir_drv_array.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/choir_drv_array.log 2>&1 || { cat build/layout/choir_drv_array.log; exit 1; }
 	@grep '^choir_drv_array:' build/layout/choir_drv_array.log
+
+# Magic's extraction with each transistor's fingers merged, which the whole-IP benches simulate
+build/layout/choir_drv_array.sim.spice: build/layout/choir_drv_array.gds build/netlist/choir_drv_array.spice scripts/merge_fingers.py
+	signoff extract signoff/choir_drv_array.toml choir_drv_array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/choir_drv_array.spice $@
 
 # Trim logic for the co-simulation in ngspice
 rtl: build/logic/choir_trim.vvp

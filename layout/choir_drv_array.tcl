@@ -9,7 +9,7 @@ set cas_l 0.3
 set cas_ng 4
 
 # Slots from left to right, "-" a dummy. The order puts the centroid of every group on the centre
-# slot, keeps each group's mean square distance from it within 3 % of the row's, and alternates
+# slot, keeps each group's mean square distance from it within 4 % of the row's, and alternates
 # I and Q but for one pair on either side.
 set order {- ib qa ia qb ic qc ib qb ia qc qa ic qb ic qc ib qb - ib qb ia qa ib qa ic qc ia ib qb ia qa ib qc ic qb -}
 

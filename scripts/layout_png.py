@@ -19,7 +19,7 @@ view.max_hier()
 view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.save_image(png, 1600, 420)
+view.save_image(png, 1500, 520)
 
 # Mark the picture as generated, in a PNG text chunk ahead of the image data
 data = open(png, "rb").read()
