@@ -11,7 +11,7 @@ CORNER ?= tt
 .PHONY: all netlists rtl layout test main signoff sim long crossed mc clean
 LONG_CORNERS ?= tt,slow_cold,fast_hot
 CROSSED_CORNERS ?= slow_hot_low,fast_cold,fast_hot_low,slow_bcs,fast_wcs
-CROSSED_BENCHES ?= biquad_ac stability trimdac_dc det_gain op standby rf_path startup
+CROSSED_BENCHES ?= biquad_ac stability trimdac_dc det_gain mm_comparator op standby rf_path startup
 
 all: netlists rtl layout
 
@@ -44,7 +44,7 @@ crossed: all
 	@echo "# Written by make crossed (CROSSED_CORNERS=$(CROSSED_CORNERS)) from runs/crossed.toml" >runs/crossed.txt
 	@for bench in $(CROSSED_BENCHES); do \
 	  echo "## $$bench" >>runs/crossed.txt; \
-	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED_CORNERS) >>runs/crossed.txt 2>&1; \
+	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 >>runs/crossed.txt 2>&1; \
 	  echo "exit status $$?" >>runs/crossed.txt; \
 	done
 	@cat runs/crossed.txt
