@@ -5,6 +5,10 @@ choir_detector and choir_comparator: one trim decision for each sign of a leak o
 .param leak = 1m
 .param tcase = 550n
 
+* Every 25 ns edge of the sequence falls on an LO edge at 600 MHz, and one pair of such breakpoints
+* (2.175 us) differs by a rounding error, where the time step collapsed. The sequence runs 0.37 ns late.
+.param tshift = 0.37n
+
 vdd vdd 0 {vdd}
 
 * bias stand-in for choir_bias
@@ -32,7 +36,7 @@ r315 s315 lo315 50
 * Leak of 1 mV peak differential, in degrees of delay after the fundamental of lo0:
 * on the I axis (22.5) and against it (202.5), then on the Q axis (112.5) and against it (292.5)
 vph ph 0 pwl(0 22.5 {1*tcase} 22.5 {1*tcase+1n} 202.5 {2*tcase} 202.5 {2*tcase+1n} 112.5
-+ {3*tcase} 112.5 {3*tcase+1n} 292.5)
++ {3*tcase} 112.5 {3*tcase+1n} 292.5) td={tshift}
 bsp srcp 0 v = 0.86 + {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 bsn srcn 0 v = 0.86 - {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 
@@ -45,24 +49,24 @@ cload rfp rfn 1p
 * swapped settle to 125 ns (ten and six time constants of the low-pass): settle, hold A, swap,
 * hold B, compare direct, compare swapped, release. The settling error printed below shows it.
 vden den 0 {vdd}
-vselq selq 0 pwl(0 0 {2*tcase} 0 {2*tcase+0.1n} {vdd})
+vselq selq 0 pwl(0 0 {2*tcase} 0 {2*tcase+0.1n} {vdd}) td={tshift}
 vha hold_a 0 pwl(0 0 200n 0 200.1n {vdd} 550n {vdd} 550.1n 0 750n 0 750.1n {vdd} 
 + 1100n {vdd} 1100.1n 0 1300n 0 1300.1n {vdd} 1650n {vdd} 1650.1n 0 1850n 0 1850.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0)
++ 2200n {vdd} 2200.1n 0) td={tshift}
 vswap swap 0 pwl(0 0 225n 0 225.1n {vdd} 550n {vdd} 550.1n 0 775n 0 775.1n {vdd} 
 + 1100n {vdd} 1100.1n 0 1325n 0 1325.1n {vdd} 1650n {vdd} 1650.1n 0 1875n 0 1875.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0)
++ 2200n {vdd} 2200.1n 0) td={tshift}
 vhb hold_b 0 pwl(0 0 350n 0 350.1n {vdd} 550n {vdd} 550.1n 0 900n 0 900.1n {vdd} 
 + 1100n {vdd} 1100.1n 0 1450n 0 1450.1n {vdd} 1650n {vdd} 1650.1n 0 2000n 0 2000.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0)
++ 2200n {vdd} 2200.1n 0) td={tshift}
 vcclk cmp_clk 0 pwl(0 0 375n 0 375.1n {vdd} 425n {vdd} 425.1n 0 475n 0 475.1n {vdd} 
 + 525n {vdd} 525.1n 0 925n 0 925.1n {vdd} 975n {vdd} 975.1n 0 1025n 0 1025.1n {vdd} 
 + 1075n {vdd} 1075.1n 0 1475n 0 1475.1n {vdd} 1525n {vdd} 1525.1n 0 1575n 0 1575.1n {vdd} 
 + 1625n {vdd} 1625.1n 0 2025n 0 2025.1n {vdd} 2075n {vdd} 2075.1n 0 2125n 0 2125.1n {vdd} 
-+ 2175n {vdd} 2175.1n 0)
++ 2175n {vdd} 2175.1n 0) td={tshift}
 vcswap cmp_swap 0 pwl(0 0 425n 0 425.1n {vdd} 550n {vdd} 550.1n 0 975n 0 975.1n {vdd} 
 + 1100n {vdd} 1100.1n 0 1525n 0 1525.1n {vdd} 1650n {vdd} 1650.1n 0 2075n 0 2075.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0)
++ 2200n {vdd} 2200.1n 0) td={tshift}
 
 xdet vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hold_a hold_b nbx outa outb
 + choir_detector
