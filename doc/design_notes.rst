@@ -82,8 +82,14 @@ Detector mixer level
 
 Detector gain per stage
    The first stages gave about 10 dB each. Wider pairs (96 um and 64 um at l = 1 um) and longer rppd
-   loads bring them to 16.0 and 15.2 dB at tt (``det_gain``). The sum is 31.2 dB at tt and 33.6 dB at
-   slow_cold, but 28.2 dB at fast_hot, under the specification's 30 dB; that row stays open.
+   loads brought them to 16.0 and 15.2 dB at tt (``det_gain``). The sum was 31.2 dB at tt and 33.6 dB
+   at slow_cold, but 28.2 dB at fast_hot, under the specification's 30 dB. The gain of a resistively
+   loaded pair is gm/Id times the load drop, and at fast_hot both fall (the pair at 85 C, the drop
+   with bcs resistors). The tails now run at 50 uA instead of 100 uA, which moves the pairs deeper
+   into weak inversion, and the loads are 2.3 times longer, so each drop is 0.45 V instead of 0.40 V.
+   The detector reads 34.5 dB at tt, 36.9 dB at slow_cold and 31.7 dB at fast_hot (``det_gain``,
+   schematic), the tail of the second stage keeps 126 mV of Vds - Vdsat at slow_cold, and the input
+   offset is 3.5 mV at 3 sigma (20 seeds, fast_hot) against the plan's 4 mV.
 
 Detector offset
    The first detector had 5.1 mV of input offset (3 sigma, 20 mismatch samples of the gain stages and
@@ -101,9 +107,14 @@ Comparator start
    with out high at every corner.
 
 Comparator offset
-   The offset is 4.0 mV sigma over 20 mismatch samples, so 12 mV at 3 sigma against the plan's 10 mV.
-   A larger input pair (9.6 to 48 um2) and latch (0.9 to 8 um2) moved sigma only from 5.1 to 4.0 mV,
-   so the rest is likely in the precharge and clock devices or the output inverters. This is open.
+   The offset was 4.6 mV sigma over 20 seeds at tt (``mm_comparator``), so about 14 mV at 3 sigma
+   against the plan's 10 mV. A larger input pair (9.6 to 48 um2) and latch (0.9 to 8 um2) had moved
+   sigma only from 5.1 to 4.0 mV. Runs of 20 seeds at tt showed where it comes from: longer
+   precharge devices left sigma at 4.5 mV, and a latch of four times the area raised it to 5.9 mV,
+   while a pair of the same area at l = 0.5 um (twice the gm) lowered it to 3.8 mV. The offset is
+   set by the latch, referred to the input through the pair's gm. The pair is now 288 um / 0.5 um and
+   the latch NMOS 8 um / 0.5 um, and sigma is 2.3 mV at tt, 1.8 mV at slow_cold and 2.7 mV at
+   fast_hot, 7.9 mV at 3 sigma at the worst corner (``mm_comparator``, schematic).
 
 Simulation
 ----------
@@ -136,5 +147,31 @@ Supply-current measure
    ``meas`` command. The transmit current is 12.1 mA at tt (``idd``).
 
 Start-up run time
-   With the LO frozen the start-up run still takes about 0.65 CPU s per simulated ns (1,615 s for
-   2.5 us at tt, on a loaded machine), so each run is held to 2.5 us and the benches allow an hour.
+   With the LO frozen the start-up run still took about 0.65 CPU s per simulated ns (1,615 s for
+   2.5 us at tt, on a loaded machine). The frozen LO was a pulse source with equal levels, and ngspice
+   still sets a breakpoint at every one of its edges, so the run took a short step after each of
+   19 breakpoints a nanosecond. A frozen LO now delays its first edge by a second. The same run takes
+   109 s (0.044 CPU s per simulated ns) and settles at 1,074 ns, against 1,075 ns before
+   (``startup``, tt).
+
+Decision run stopped at 2.175 us
+   The ``decision`` deck stopped with "timestep too small" at 2.175 us at every corner. Every edge of
+   its 25 ns sequence falls on an LO edge at 600 MHz, and at 2.175 us the two breakpoints differ by a
+   rounding error. A deck of the comparator alone with the same sources stopped at the same instant,
+   and ran to its end without the LO sources or with the sequence 0.37 ns late. The sequence sources
+   of the deck now start 0.37 ns late. No solver setting changed.
+
+Headroom check hid devices in triode
+   The operating-point script left out every device whose Vds was under a third of its overdrive, as
+   a switch. A saturated device that falls deep into triode at a corner then drops out of the figure.
+   The script now takes a list of the circuit's switches by their role (``benches/op_switches.txt``),
+   fails when a pattern of the list names no device, and holds every other conducting transistor to
+   Vds - Vdsat >= 0.
+
+Two-tone level set from a half-scale tone
+   The ``im3`` bench set its tones from the gain of a single tone at half scale, which compresses less
+   than two tones at -18 dBm each, and the tones landed 0.1 to 1 dB under the level. The gain run now
+   uses one tone of the square root of three times the expected tone amplitude, which compresses as
+   each of two tones does to third order, over 20 carrier periods (85 ns in place of 150 ns). The
+   two-tone run then checks both tones, and when one is more than 0.35 dB off it runs once more with
+   each tone corrected.
