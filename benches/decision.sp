@@ -116,5 +116,6 @@ print wrong_decisions held_i_pos_mv held_i_neg_mv held_q_pos_mv held_q_neg_mv
 let settle_error_i_mv = (held[0] + held[1]) / 2
 let settle_error_q_mv = (held[2] + held[3]) / 2
 print settle_error_i_mv settle_error_q_mv
+rusage time
 .endc
 .end

@@ -104,5 +104,6 @@ let offset_i_mv = 1000 * mean(ab[0,3])
 let offset_q_mv = 1000 * mean(ab[4,7])
 print ab
 print lag_deg rf_peak axis_i_deg axis_q_deg gain_i_db gain_q_db offset_i_mv offset_q_mv
+rusage time
 .endc
 .end

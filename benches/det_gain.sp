@@ -78,5 +78,6 @@ alter iref dc=0
 op
 let idd_off_ua = -i(vdd) * 1e6
 print idd_off_ua
+rusage time
 .endc
 .end

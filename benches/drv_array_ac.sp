@@ -53,5 +53,6 @@ ac lin 1 864e6 864e6
 let vgate = (5*(v(ia_p) - v(ia_n)) + 7*(v(ib_p) - v(ib_n)) + 5*(v(ic_p) - v(ic_n)))/17
 let gm_ms = 1000*mag(i(vsensep) - i(vsensen))/mag(vgate)
 print gm_ms
+rusage time
 .endc
 .end

@@ -48,5 +48,6 @@ end
 let comparator_offset_mv = 1000 * (low + high) / 2
 let resolution_mv = 1000 * (high - low)
 print comparator_offset_mv resolution_mv
+rusage time
 .endc
 .end

@@ -94,5 +94,6 @@ let drv_gm_error_worst_pct = vecmax(abs(gm_error))
 let drv_current_error_worst_pct = vecmax(abs(current_error))
 print drv_total_ma drv_unit_ua drv_gain_per_unit drv_gm_error_worst_pct drv_current_error_worst_pct
 print gm_unit current_unit gm_error current_error
+rusage time
 .endc
 .end

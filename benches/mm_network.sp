@@ -94,5 +94,6 @@ let path_error_rms_pct = sqrt(mean(error^2))
 let path_error_worst_pct = vecmax(abs(error))
 let unit_conductance_us = 1e6 * mean(rel)
 print paths_measured unit_conductance_us path_error_rms_pct path_error_worst_pct
+rusage time
 .endc
 .end

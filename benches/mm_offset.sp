@@ -32,5 +32,6 @@ let offset_q_mv = 1000 * (v(qb_p) - v(qb_n))
 let leak_mv = sqrt(offset_i_mv^2 + offset_q_mv^2)
 let offset_worst_mv = max(abs(offset_i_mv), abs(offset_q_mv))
 print offset_i_mv offset_q_mv leak_mv offset_worst_mv
+rusage time
 .endc
 .end

@@ -72,5 +72,6 @@ let dac_dnl_worst_lsb = vecmax(abs(step - 1))
 let dac_mid_ua = current[32]
 print dac_lsb_ua dac_step_min_lsb dac_dnl_worst_lsb dac_mid_ua
 print bit
+rusage time
 .endc
 .end

@@ -31,5 +31,6 @@ print dc_rf_v
 * Every transistor's drain headroom at the last point
 set altshow
 show n : ids vds vdss vsat vgt
+rusage time
 .endc
 .end

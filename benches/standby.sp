@@ -11,5 +11,6 @@ vtrim trim 0 0
 op
 let standby_ua = -i(vdd)*1e6
 print standby_ua
+rusage time
 .endc
 .end
