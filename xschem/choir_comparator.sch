@@ -79,13 +79,13 @@ C {lab_pin.sym} -20 800 0 0 {name=l48 lab=clk}
 C {lab_pin.sym} 20 830 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l50 lab=vss}
 T {slow common-mode fall, long integration} -40 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MIN_P l=0.5u w=288u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MIN_P l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l51 lab=xa}
 C {lab_pin.sym} 240 800 0 0 {name=l52 lab=ip}
 C {lab_pin.sym} 280 830 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 280 800 0 1 {name=l54 lab=vss}
-T {144 um2 at l = 0.5 um: its gm sets how much of the latch offset reaches the input} 220 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MIN_N l=0.5u w=288u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48 um2 at l = 0.5 um: twice the gm against the latch offset, at the first cut's gate area} 220 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 800 0 0 {name=MIN_N l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 770 0 1 {name=l55 lab=xb}
 C {lab_pin.sym} 500 800 0 0 {name=l56 lab=in}
 C {lab_pin.sym} 540 830 0 1 {name=l57 lab=tail}
