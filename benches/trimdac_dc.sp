@@ -35,9 +35,13 @@ op
 let supply = v(vdd)
 set high = $&supply
 
-* step through the codes, keeping each result in a variable across plots
-foreach code 0 31 32 33 63
-  let rest = $code
+* step through every code, keeping the results in variables across plots
+set previous = -1e9
+set smallest_step = 1e9
+set largest_step = -1e9
+set index = 0
+while $index < 64
+  let rest = $index
   foreach bit 0 1 2 3 4 5
     if rest - 2 * floor(rest / 2) > 0.5
       alter vc$bit dc = $high
@@ -51,20 +55,39 @@ foreach code 0 31 32 33 63
   let output_mv = (v(outp) - v(outn)) * 1e3
   let common_v = (v(outp) + v(outn)) / 2
   let supply_ua = -i(vdd) * 1e6
-  set current_$code = $&current_ua
-  set output_$code = $&output_mv
-  set common_$code = $&common_v
-  set supply_$code = $&supply_ua
-  echo "code $code: differential current $&current_ua uA, output $&output_mv mV"
+  set current_$index = $&current_ua
+  set output_$index = $&output_mv
+  set common_$index = $&common_v
+  set supply_$index = $&supply_ua
+  let step = current_ua - $previous
+  if $index > 0
+    if step < $smallest_step
+      set smallest_step = $&step
+    end
+    if step > $largest_step
+      set largest_step = $&step
+    end
+  end
+  set previous = $&current_ua
+  echo "code $index: differential current $&current_ua uA, output $&output_mv mV"
+  let next = $index + 1
+  set index = $&next
 end
 
-* report the step, the range and the output step
+* report the step, the range, the output step and the worst steps against the mean LSB
 let lsb_ua = ($current_33 - $current_31) / 2
 let mid_ua = $current_32
 let range_ua = ($current_63 - $current_0) / 2
 let lsb_mv = ($output_33 - $output_31) / 2
 let vout_cm = $common_32
 let supply_ua = $supply_32
-print lsb_ua mid_ua range_ua lsb_mv vout_cm supply_ua
+let mean_step = ($current_63 - $current_0) / 63
+let dnl_min_lsb = $smallest_step / mean_step - 1
+let dnl_max_lsb = $largest_step / mean_step - 1
+let monotonic = 0
+if $smallest_step > 0
+  let monotonic = 1
+end
+print lsb_ua mid_ua range_ua lsb_mv vout_cm supply_ua dnl_min_lsb dnl_max_lsb monotonic
 .endc
 .end
