@@ -12,12 +12,17 @@ xmb nb nb 0 0 sg13_lv_nmos w=4u l=1u ng=1
 r1 cm inp 500
 r2 cm inn 500
 x1 vdd 0 inp inn outp outn n1p n1n bw bw bw bw nb cmo1 cml1 cmo2 cml2 choir_biquad
-xc1 outp 0 cparasitic C=30f
-xc2 outp 0 cparasitic C=30f
-xc3 outp 0 cparasitic C=30f
-xc4 outn 0 cparasitic C=30f
-xc5 outn 0 cparasitic C=30f
-xc6 outn 0 cparasitic C=30f
+vlow0 low0 0 0
+vhigh0 high0 vdd 0
+xdac vdd 0 low0 low0 low0 low0 low0 high0 n1p n1n nb choir_trimdac
+xfollow_a vdd 0 outp outn fap fan nb choir_follower
+xfollow_b vdd 0 outp outn fbp fbn nb choir_follower
+xfollow_c vdd 0 outp outn fcp fcn nb choir_follower
+rload_a fap fan 2k
+rload_b fbp fbn 2k
+rload_c fcp fcn 2k
+xwire_p outp 0 cparasitic C=15f
+xwire_n outn 0 cparasitic C=15f
 .ends
 
 * Each loop is broken at its load-gate net (x = cml side, y = cmo side) in two copies:

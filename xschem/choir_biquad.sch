@@ -21,7 +21,7 @@ C {opin.sym} -600 -140 0 0 {name=p14 lab=cmo1}
 C {ipin.sym} -600 -120 0 0 {name=p15 lab=cml1}
 C {opin.sym} -600 -100 0 0 {name=p16 lab=cmo2}
 C {ipin.sym} -600 -80 0 0 {name=p17 lab=cml2}
-T {Every cell inverts, so Gm1 and Gm3 take crossed inputs and Gm2 and Gm4 straight ones. Node 1 then follows the input in phase at DC.} -60 -130 0 0 0.2 0.2 {}
+T {Gm1 and Gm2 invert and Gm3 does not, so Gm1 takes crossed inputs and Gm2 and Gm3 straight ones. Node 1 then follows the input in phase at DC.} -60 -130 0 0 0.2 0.2 {}
 T {integrating node 1} -60 150 0 0 0.2 0.2 {}
 C {xschem/choir_gm_in.sym} 0 260 0 0 {name=x1}
 C {lab_pin.sym} -80 260 0 0 {name=l18 lab=vdd}
@@ -51,15 +51,7 @@ C {lab_pin.sym} 720 320 0 0 {name=l37 lab=bw0}
 C {lab_pin.sym} 720 340 0 0 {name=l38 lab=bw1}
 C {lab_pin.sym} 720 360 0 0 {name=l39 lab=bw2}
 C {lab_pin.sym} 720 380 0 0 {name=l40 lab=bw3}
-T {C1, two banks} 720 200 0 0 0.2 0.2 {}
-C {xschem/choir_capbank.sym} 1200 260 0 0 {name=x6}
-C {lab_pin.sym} 1120 260 0 0 {name=l41 lab=vss}
-C {lab_pin.sym} 1120 280 0 0 {name=l42 lab=n1p}
-C {lab_pin.sym} 1120 300 0 0 {name=l43 lab=n1n}
-C {lab_pin.sym} 1120 320 0 0 {name=l44 lab=bw0}
-C {lab_pin.sym} 1120 340 0 0 {name=l45 lab=bw1}
-C {lab_pin.sym} 1120 360 0 0 {name=l46 lab=bw2}
-C {lab_pin.sym} 1120 380 0 0 {name=l47 lab=bw3}
+T {C1} 720 200 0 0 0.2 0.2 {}
 C {xschem/choir_cmfb.sym} 1600 260 0 0 {name=x8}
 C {lab_pin.sym} 1520 260 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1520 280 0 0 {name=l49 lab=vss}
@@ -69,26 +61,29 @@ C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=cmo1}
 C {lab_pin.sym} 1520 360 0 0 {name=l53 lab=nb}
 T {node 1 common mode} 1520 200 0 0 0.2 0.2 {}
 T {integrating node 2, output} -60 710 0 0 0.2 0.2 {}
-C {xschem/choir_gm.sym} 0 820 0 0 {name=x3}
+C {xschem/choir_gm_fwd.sym} 0 820 0 0 {name=x3}
 C {lab_pin.sym} -80 820 0 0 {name=l54 lab=vdd}
 C {lab_pin.sym} -80 840 0 0 {name=l55 lab=vss}
-C {lab_pin.sym} -80 860 0 0 {name=l56 lab=n1n}
-C {lab_pin.sym} -80 880 0 0 {name=l57 lab=n1p}
+C {lab_pin.sym} -80 860 0 0 {name=l56 lab=n1p}
+C {lab_pin.sym} -80 880 0 0 {name=l57 lab=n1n}
 C {lab_pin.sym} -80 900 0 0 {name=l58 lab=outp}
 C {lab_pin.sym} -80 920 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} -80 940 0 0 {name=l60 lab=cml2}
 C {lab_pin.sym} -80 960 0 0 {name=l61 lab=nb}
-T {Gm3} -80 760 0 0 0.2 0.2 {}
-C {xschem/choir_gm.sym} 400 820 0 0 {name=x4}
-C {lab_pin.sym} 320 820 0 0 {name=l62 lab=vdd}
-C {lab_pin.sym} 320 840 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 320 860 0 0 {name=l64 lab=outp}
-C {lab_pin.sym} 320 880 0 0 {name=l65 lab=outn}
-C {lab_pin.sym} 320 900 0 0 {name=l66 lab=outp}
-C {lab_pin.sym} 320 920 0 0 {name=l67 lab=outn}
-C {lab_pin.sym} 320 940 0 0 {name=l68 lab=cml2}
-C {lab_pin.sym} 320 960 0 0 {name=l69 lab=nb}
-T {Gm4, damping} 320 760 0 0 0.2 0.2 {}
+T {Gm3, folded} -80 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R1 w=1e-6 l=10.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 830 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 360 890 0 0 {name=l63 lab=outp}
+C {sg13g2_pr/rppd.sym} 520 860 0 0 {name=R2 w=1e-6 l=10.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 830 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 520 890 0 0 {name=l65 lab=outn}
+T {2.8 k to vdd} 340 905 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 860 0 0 {name=R4 w=1e-6 l=206e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 830 0 0 {name=l101 lab=outp}
+C {lab_pin.sym} 680 890 0 0 {name=l102 lab=outn}
+T {55 k across, the rest of Gm4 without common-mode load} 660 905 0 0 0.2 0.2 {}
+T {Gm4, damping and half the output supply} 320 760 0 0 0.2 0.2 {}
+T {A resistor with its input on its own node is Gm4 = 1 / R exactly. It stays linear over the whole swing and feeds about half the current Gm3 sinks, which no PMOS source could do within the 0.23 V above the output peak at slow_cold.} 320 940 0 0 0.2 0.2 {}
 C {xschem/choir_capbank.sym} 800 820 0 0 {name=x7}
 C {lab_pin.sym} 720 820 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 720 840 0 0 {name=l71 lab=outp}
@@ -97,7 +92,7 @@ C {lab_pin.sym} 720 880 0 0 {name=l73 lab=bw0}
 C {lab_pin.sym} 720 900 0 0 {name=l74 lab=bw1}
 C {lab_pin.sym} 720 920 0 0 {name=l75 lab=bw2}
 C {lab_pin.sym} 720 940 0 0 {name=l76 lab=bw3}
-T {C2 = C1 / 2 for Q = 0.707} 720 760 0 0 0.2 0.2 {}
+T {C2 = C1, Q = 0.707 with Gm2 Gm3 = Gm4^2 / 2} 720 760 0 0 0.2 0.2 {}
 C {xschem/choir_cmfb.sym} 1200 820 0 0 {name=x9}
 C {lab_pin.sym} 1120 820 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1120 840 0 0 {name=l78 lab=vss}
@@ -106,12 +101,17 @@ C {lab_pin.sym} 1120 880 0 0 {name=l80 lab=outn}
 C {lab_pin.sym} 1120 900 0 0 {name=l81 lab=cmo2}
 C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
 T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
+T {input shunt} 400 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 440 1350 0 0 {name=l99 lab=inp}
+C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=inn}
+T {1 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
 T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
 C {lab_pin.sym} 0 1410 0 0 {name=l84 lab=vss}
-T {balances C2 / C1 against the node loads} -40 1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {1.8 pF, brings node 1 to the output's code-0 capacitance} -40 1425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1350 0 0 {name=l85 lab=n1n}
 C {lab_pin.sym} 160 1410 0 0 {name=l86 lab=vss}
 T {estimated wire loads} -60 1530 0 0 0.2 0.2 {}

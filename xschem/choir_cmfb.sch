@@ -18,11 +18,11 @@ T {200 k, 1 % of the node conductance} -40 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 160 260 0 0 {name=R2 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 230 0 0 {name=l9 lab=inn}
 C {lab_pin.sym} 160 290 0 0 {name=l10 lab=sense}
-C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 260 0 0 {name=C1 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 320 290 0 0 {name=l12 lab=sense}
-T {0.3 pF, cancels the gate pole} 280 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {0.12 pF, cancels the gate pole} 280 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=C2 model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 480 230 0 0 {name=l13 lab=inn}
 C {lab_pin.sym} 480 290 0 0 {name=l14 lab=sense}
 T {error pair} -60 410 0 0 0.2 0.2 {}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 620 520 0 0 {name=l30 lab=nb}
 C {lab_pin.sym} 660 550 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 660 520 0 1 {name=l32 lab=vss}
 T {load-gate diode} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l34 lab=cmo}
 C {lab_pin.sym} 20 810 0 1 {name=l35 lab=cmo}
 C {lab_pin.sym} 20 780 0 1 {name=l36 lab=vdd}
-T {same density as the controlled loads} -40 825 0 0 0.2 0.2 {}
+T {0.8 uA/um, the density of every controlled load} -40 825 0 0 0.2 0.2 {}
 T {A rise of the sensed common mode takes current from M2 and lifts cmo, which throttles the loads.} 200 670 0 0 0.2 0.2 {}
 T {0.70 V reference} -60 930 0 0 0.2 0.2 {}
 T {The mirrored current falls where rsh rises, so I R holds 0.68 to 0.70 V over the corners, and nothing flows with nb low.} -60 950 0 0 0.2 0.2 {}

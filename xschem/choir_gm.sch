@@ -13,54 +13,54 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
 T {input pair} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vss}
-T {Vgs 0.35 V at 100 uA tt, gm ro about 30} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.7 uA/um, low Vgs so the sinks keep headroom at the output peak} -40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=8.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {2.3 k, Gm 0.51 mS at tt} 280 305 0 0 0.2 0.2 {}
+T {18.7 k, I R 1.1 V against the output peak} 280 305 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {100 uA, 10 x the nb unit} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {60 uA, 6 x the nb unit} -40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vss}
 T {fixed loads} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=2u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
-T {76 uA, 7 x the bias diode} -40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=2u w=56u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {31 uA, 3.1 x the bias diode} -40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
 C {lab_pin.sym} 180 810 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 180 780 0 1 {name=l34 lab=vdd}
-T {The fixed loads carry three quarters of the tail current so that the common-mode gate net stays small and fast.} 340 670 0 0 0.2 0.2 {}
+T {Five eighths of the tail current comes from fixed loads and the rest from the controlled ones. The controlled part covers the spread of the fixed part over the corners, and the smaller controlled share keeps the node-1 loop's phase margin.} 340 670 0 0 0.2 0.2 {}
 T {common-mode controlled loads} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=29u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l36 lab=cmc}
 C {lab_pin.sym} 20 1070 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 20 1040 0 1 {name=l38 lab=vdd}
-T {20 uA, short L keeps cmc light} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {23 uA, 0.8 uA/um, the common-mode diode's density} -40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=1u w=29u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1010 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 140 1040 0 0 {name=l40 lab=cmc}
 C {lab_pin.sym} 180 1070 0 1 {name=l41 lab=outn}
@@ -72,11 +72,12 @@ C {lab_pin.sym} -20 1300 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 20 1330 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 20 1300 0 1 {name=l46 lab=vss}
 T {10 uA from nb} -40 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1300 0 0 {name=M10 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1300 0 0 {name=M10 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1270 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 140 1300 0 0 {name=l48 lab=vpb}
 C {lab_pin.sym} 180 1330 0 1 {name=l49 lab=vpb}
 C {lab_pin.sym} 180 1300 0 1 {name=l50 lab=vdd}
+T {10 uA at 0.63 uA/um} 120 1345 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l51 lab=sp}
@@ -87,4 +88,3 @@ C {lab_pin.sym} 160 1590 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 1560 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 0 {name=l55 lab=vpb}
 C {lab_pin.sym} 320 1590 0 0 {name=l56 lab=vss}
-T {estimated wire loads} -60 1450 0 0 0.2 0.2 {}
