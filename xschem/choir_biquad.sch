@@ -71,17 +71,17 @@ C {lab_pin.sym} -80 920 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} -80 940 0 0 {name=l60 lab=cml2}
 C {lab_pin.sym} -80 960 0 0 {name=l61 lab=nb}
 T {Gm3, folded} -80 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R1 w=1e-6 l=10.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R1 w=1e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 830 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 360 890 0 0 {name=l63 lab=outp}
-C {sg13g2_pr/rppd.sym} 520 860 0 0 {name=R2 w=1e-6 l=10.55e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 860 0 0 {name=R2 w=1e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 830 0 0 {name=l64 lab=vdd}
 C {lab_pin.sym} 520 890 0 0 {name=l65 lab=outn}
-T {2.8 k to vdd} 340 905 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 680 860 0 0 {name=R4 w=1e-6 l=206e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {3.6 k to vdd} 340 905 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 680 860 0 0 {name=R4 w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 830 0 0 {name=l101 lab=outp}
 C {lab_pin.sym} 680 890 0 0 {name=l102 lab=outn}
-T {55 k across, the rest of Gm4 without common-mode load} 660 905 0 0 0.2 0.2 {}
+T {8.8 k across, the rest of Gm4 without common-mode load} 660 905 0 0 0.2 0.2 {}
 T {Gm4, damping and half the output supply} 320 760 0 0 0.2 0.2 {}
 T {A resistor with its input on its own node is Gm4 = 1 / R exactly. It stays linear over the whole swing and feeds about half the current Gm3 sinks, which no PMOS source could do within the 0.23 V above the output peak at slow_cold.} 320 940 0 0 0.2 0.2 {}
 C {xschem/choir_capbank.sym} 800 820 0 0 {name=x7}
@@ -107,11 +107,11 @@ C {lab_pin.sym} 440 1350 0 0 {name=l99 lab=inp}
 C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=inn}
 T {1 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
 T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=43.5e-6 l=43.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
 C {lab_pin.sym} 0 1410 0 0 {name=l84 lab=vss}
 T {1.8 pF, brings node 1 to the output's code-0 capacitance} -40 1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=34e-6 l=34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=43.5e-6 l=43.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1350 0 0 {name=l85 lab=n1n}
 C {lab_pin.sym} 160 1410 0 0 {name=l86 lab=vss}
 T {estimated wire loads} -60 1530 0 0 0.2 0.2 {}

@@ -13,55 +13,55 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
 T {input pair} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vss}
-T {4 uA/um, keeps Vds above Vdsat at fast_hot with the input peak} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 uA/um, raises Vgs so the drain stays out of triode at fast_hot} -40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=28e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {7.5 k, I R 0.75 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
+T {7.2 k, I R 0.58 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
 T {The 1 k shunt across the biquad input halves the swing at these gates, so Gm1 is twice Gm2 for about 0 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {100 uA, 10 x the nb unit} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=40u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80 uA, 8 x the nb unit} -40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vss}
 T {fixed loads} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=86u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
-T {54 uA, 5.4 x the bias diode} -40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=86u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {44 uA, 4.4 x the bias diode} -40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
 C {lab_pin.sym} 180 810 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 180 780 0 1 {name=l34 lab=vdd}
 T {Five eighths of the tail current comes from fixed loads and the rest from the controlled ones. The controlled part covers the spread of the fixed part over the corners, and the smaller controlled share keeps the node-1 loop's phase margin.} 340 670 0 0 0.2 0.2 {}
 T {common-mode controlled loads} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=41u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l36 lab=cmc}
 C {lab_pin.sym} 20 1070 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 20 1040 0 1 {name=l38 lab=vdd}
-T {38 uA, 0.8 uA/um, the common-mode diode's density} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=1u w=48u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32 uA, 0.8 uA/um, the common-mode diode's density} -40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=1u w=41u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1010 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 140 1040 0 0 {name=l40 lab=cmc}
 C {lab_pin.sym} 180 1070 0 1 {name=l41 lab=outn}
