@@ -13,54 +13,54 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
 T {input pair} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vss}
 T {1.7 uA/um, low Vgs so the sinks keep headroom at the output peak} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=30u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=75.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=87.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {20 k, I R 1.0 V against the output peak} 280 305 0 0 0.2 0.2 {}
+T {23.4 k, I R 1.9 V against the 0.3 V output peak} 280 305 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {50 uA, 5 x the nb unit} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {80 uA, 8 x the nb unit} -40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vss}
 T {fixed loads} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=38u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=68u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
-T {24 uA, 2.4 x the bias diode} -40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=38u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {43 uA, 4.3 x the bias diode} -40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=68u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
 C {lab_pin.sym} 180 810 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 180 780 0 1 {name=l34 lab=vdd}
 T {Five eighths of the tail current comes from fixed loads and the rest from the controlled ones. The controlled part covers the spread of the fixed part over the corners, and the smaller controlled share keeps the node-1 loop's phase margin.} 340 670 0 0 0.2 0.2 {}
 T {common-mode controlled loads} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=29u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=41u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l36 lab=cmc}
 C {lab_pin.sym} 20 1070 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 20 1040 0 1 {name=l38 lab=vdd}
-T {23 uA, 0.8 uA/um, the common-mode diode's density} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=1u w=29u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {37 uA, 0.8 uA/um, the common-mode diode's density} -40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M8 l=1u w=41u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1010 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 140 1040 0 0 {name=l40 lab=cmc}
 C {lab_pin.sym} 180 1070 0 1 {name=l41 lab=outn}

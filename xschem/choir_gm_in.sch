@@ -24,10 +24,10 @@ C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {7.2 k, I R 0.58 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
+T {6.9 k, I R 0.56 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
 T {The 1 k shunt across the biquad input halves the swing at these gates, so Gm1 is twice Gm2 for about 0 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}

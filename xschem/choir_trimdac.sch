@@ -22,20 +22,20 @@ C {lab_pin.sym} -20 260 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 20 290 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l15 lab=vss}
 T {2.5 uA, a quarter of the nb unit} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=M2 l=8u w=41u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=M2 l=8u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 140 260 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 180 290 0 1 {name=l18 lab=pg}
 C {lab_pin.sym} 180 260 0 1 {name=l19 lab=vdd}
-T {41 unit widths, so a unit carries 61 nA} 120 305 0 0 0.2 0.2 {}
-T {The unit scales with Gm2, so the LSB at the output stays I / Gm2 = 1.1 mV. It comes from a 1/41 PMOS mirror of a 2.5 uA leg, because an nb-gated NMOS unit would need a width far below 1 um.} 340 150 0 0 0.2 0.2 {}
+T {38 unit widths, so a unit carries 66 nA} 120 305 0 0 0.2 0.2 {}
+T {The unit scales with Gm2, so the LSB at the output stays I / Gm2 = 1.1 mV. It comes from a 1/38 PMOS mirror of a 2.5 uA leg, because an nb-gated NMOS unit would need a width far below 1 um.} 340 150 0 0 0.2 0.2 {}
 T {bit 0, one instance of m = 1} -60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l21 lab=pg}
 C {lab_pin.sym} 20 550 0 1 {name=l22 lab=d0}
 C {lab_pin.sym} 20 520 0 1 {name=l23 lab=vdd}
-T {61 nA unit, 1 um wide so that width errors stay small} -40 565 0 0 0.2 0.2 {}
+T {66 nA unit, 1 um wide so that width errors stay small} -40 565 0 0 0.2 0.2 {}
 T {bit 1, one instance of m = 2} -60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M4 l=8u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l24 lab=vdd}
