@@ -107,11 +107,11 @@ C {lab_pin.sym} 440 1350 0 0 {name=l99 lab=inp}
 C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=inn}
 T {1 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
 T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
 C {lab_pin.sym} 0 1410 0 0 {name=l84 lab=vss}
-T {1.8 pF, brings node 1 to the output's code-0 capacitance} -40 1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {2.9 pF, brings node 1 to the output's code-0 capacitance} -40 1425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1350 0 0 {name=l85 lab=n1n}
 C {lab_pin.sym} 160 1410 0 0 {name=l86 lab=vss}
 T {estimated wire loads} -60 1530 0 0 0.2 0.2 {}

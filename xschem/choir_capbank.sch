@@ -30,7 +30,7 @@ C {lab_pin.sym} 140 520 0 0 {name=l15 lab=bw0}
 C {lab_pin.sym} 180 550 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l17 lab=vss}
 T {1.33 pF, bottom plate switched} -40 565 0 0 0.2 0.2 {}
-T {2u of switch for each 0.50 pF} 120 565 0 0 0.2 0.2 {}
+T {2u of switch for each 1.33 pF} 120 565 0 0 0.2 0.2 {}
 T {bit 1, side p} -60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=C4 model=cap_cmim w=42.06e-6 l=42.06e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l18 lab=p}

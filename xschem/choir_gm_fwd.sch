@@ -76,11 +76,11 @@ C {lab_pin.sym} 460 780 0 0 {name=l48 lab=nb}
 C {lab_pin.sym} 500 810 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 500 780 0 1 {name=l50 lab=vss}
 T {loop compensation} -60 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C1 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1010 0 0 {name=l51 lab=ap}
 C {lab_pin.sym} 0 1070 0 0 {name=l52 lab=vdd}
-T {0.3 pF, loop gain above 30 at 12.5 MHz with 60 deg of margin} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1040 0 0 {name=C2 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {0.1 pF beside the PMOS gate load, which sets the loop's bandwidth near 300 MHz} -40 1085 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1040 0 0 {name=C2 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1010 0 0 {name=l53 lab=an}
 C {lab_pin.sym} 160 1070 0 0 {name=l54 lab=vdd}
 T {PMOS fold} -60 1190 0 0 0.2 0.2 {}
