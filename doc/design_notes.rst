@@ -43,6 +43,53 @@ Loop-gain bench cross-coupling
    reached the others and gave false margins of 2 to 6 deg. Each copy now has its own bias diode and
    source resistors.
 
+Biquad past its linear range
+   The whole IP read -24.4 dBc of IM3 at tt and -20.2 dBc at fast_hot (``im3``), and the biquad
+   alone, driven with two tones of 0.165 V peak differential each (1.1 times full scale at the peak)
+   into its three followers, read -20.6 dBc at tt, -22.2 dBc at slow_cold and -18.7 dBc at fast_hot
+   (``biquad_im3``), against a stage budget of -62 dBc. Its cells ran at 0.23 to 0.24 V of tail
+   current times degeneration, where the peak asks for about 1 V. Node 1 swung 2.9 dB above the
+   output, and in the forward cells (Gm1, Gm3) gate and drain move in anti-phase, so at the peak the
+   input device of Gm3 entered triode. The PMOS loads on the output node left saturation at the top
+   peak (0.18 V of headroom at slow_cold).
+
+   The biquad was rebuilt. Gm3 is a folded cell (``choir_gm_fwd``) whose input device runs at a
+   constant current in a local loop, so its source copies its gate and the whole degeneration
+   current is folded through NMOS mirrors into the output, and no device of the cell sees the output
+   swing. Gm4 is rppd (3.6 kohm to vdd a side and 8.8 kohm across), which is exactly linear and
+   carries half of Gm3's DC. A 1 kohm rppd across the input halves the swing at the Gm1 gates, and
+   node 1 now swings 8.7 dB below the output. The loads of Gm1 and Gm2 are five-eighths fixed and
+   three-eighths under common-mode control, which keeps the common-mode loops at 53 deg or more.
+   Each attempt, as ``biquad_im3`` at tt, slow_cold and fast_hot (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - IM3, dBc
+      * - First cut
+        - -20.6, -22.2, -18.7
+      * - Folded Gm3, resistor Gm4, input shunt, split loads
+        - -57.5, -57.4, -53.1
+      * - Constant-current loop on the Gm3 input device
+        - -60.3, -60.7, -56.1
+      * - Gm2 tails at 80 uA
+        - -62.9, -60.6, -57.5
+      * - Faster Gm3 loop
+        - -63.5, -60.3, -58.0
+
+   The DC gain is now -0.87 dB at tt (-0.75 dB at slow_cold, -1.22 dB at fast_hot), 2.4 dB lower
+   than the first cut, so the stages after it swing less. Q is 0.707 at tt, 0.655 at slow_cold and
+   0.785 at fast_hot at code 0 (``biquad_ac``). The two biquads draw 3.3 mA. The remaining
+   distortion is on the output node, where the products are 7 to 10 dB above those of node 1, so the
+   stage misses its budget at slow_cold and fast_hot.
+
+Output node capacitance
+   The output node carries 2.2 to 2.9 pF a side of its own (followers, fold devices, common-mode
+   sense), and C2 = Q·Gm4/w0 then sets Gm4 near 0.5 mS. Gm and capacitors could not be lowered
+   together on that node. Node 1 and the output now carry the same capacitance, each with one cap
+   bank, and a fixed 2.9 pF on node 1 matches the output node's own capacitance.
+
 Harmonic-rejection path
 -----------------------
 
