@@ -93,3 +93,79 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
      - ``en`` low during a trim aborts it: both codes and ``done`` return to their values from
        before the trim, and the logic goes idle with ``den`` low.
      - The Icarus testbench of ``choir_trim`` aborts at several points of both passes.
+
+The first whole circuit was reviewed again after it ran at typical, with its netlists, benches and
+sign-off record, and again after the plan was revised. The findings DR10 to DR19 changed the plan as
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - Linearity was never budgeted: IM3 read -24.4 dBc at tt and -20.2 dBc at fast_hot, with the
+       biquad's output already at -24.2 dBc and the driver swinging half its bias current.
+     - IM3 rows
+     - A budget a stage (biquad and networks -62 dBc, driver -54 dBc), biquad node scaling, the
+       Gm-cell rule, the driver's levers, at most 18 mA.
+     - ``biquad_im3`` and ``rf_im3`` (each stage alone at every corner, figures in the design
+       notes); ``im3`` at every corner.
+   * - DR11
+     - CI took 84 minutes where it ran, and would pass its time limit on a machine half as fast.
+     - Every landing
+     - One instance a DAC bit and one capacitor a cap-bank bit; the start-up step's cause found; a
+       larger step only with a paired run.
+     - ``.ci/run`` prints each run's CPU minutes and simulated ns and the totals
+       (``scripts/runtime.py``); the README keeps the table.
+   * - DR12
+     - The headroom check left out every device under a third of its overdrive as a switch, so a
+       device deep in triode at a corner dropped out of the figure.
+     - DC chain
+     - The bench names its switches by role; every other conducting device is held.
+     - ``op`` at every corner with ``benches/op_switches.txt``; ``tests/test_headroom.py``.
+   * - DR13
+     - The locked corners leave crossings out (slow, hot and low supply; fast and cold; fast, hot
+       and low supply; passives against transistors).
+     - Hidden failures
+     - Each block's shortest bench once at each crossing, failures kept as rows or listed.
+     - ``make crossed`` (``runs/crossed.txt``).
+   * - DR14
+     - Network path matching sets the mismatch HRR: sigma of 1 % on all 36 paths leaves about 47 dB
+       at the worst of 20 seeds.
+     - Mismatch HRR
+     - Path sigma at most 1 %, switch included; DC mismatch benches; ``make mc`` against the model.
+     - ``mm_network`` (row ``network_path_mismatch``), ``mm_driver``, ``mm_trimdac``,
+       ``mm_comparator``, ``mm_offset`` and ``det_gain`` over 20 seeds at every corner;
+       ``make mc`` (``runs/mc.txt``).
+   * - DR15
+     - The linearity fixes at the first Gm cost 19 to 23 mA against an 18 mA budget.
+     - Supply current
+     - A current table before redesign; Gm and capacitors lowered together where the node allows.
+     - ``idd`` at every corner; the current tables in the design notes.
+   * - DR16
+     - The rules were sized at tt's drive, but im3 drove fast_hot 1.30 times full scale.
+     - IM3 at fast_hot
+     - The full-scale carrier at least -12.0 dBm at every corner; stage benches at each corner.
+     - ``tx`` at every corner (row ``carrier_full_scale``).
+   * - DR17
+     - The CI budget did not close: im3 alone was 600 ns, and lrr adds 60 runs.
+     - Every landing
+     - The budget counted in simulated whole-IP ns, at half today's cost a ns.
+     - The CI log's totals; the README's run-time table.
+   * - DR18
+     - Swapping the wires of two units gives the same circuit, so that planted layout fault passes
+       LVS.
+     - Fault check
+     - Swap the p and n gate wires of one unit, so that it subtracts.
+     - ``tests/faults/drv_array_gate_swap.patch`` in ``signoff/choir_drv_array.toml``, failing lvs.
+   * - DR19
+     - A crossing added as a corner of the main configuration runs every locked row there.
+     - CI time
+     - Crossing rows in a configuration of their own.
+     - ``make crossed``; a failing crossing becomes a row of ``signoff/choir_crossed.toml`` or is
+       listed in ``signoff/pending``.
