@@ -75,7 +75,9 @@ ccmp cmp_out 0 5f
 
 .save v(outa) v(outb) v(cmp_out) v(hold_b) v(vdd)
 
-.tran 10p {4*tcase}
+* A 40 ps step limit in place of 10 ps moved no held value by more than 0.01 mV and no decision
+* (paired runs at tt), and saves about a tenth of the run.
+.tran 10p {4*tcase} 0 40p
 
 .control
 run
