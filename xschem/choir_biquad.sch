@@ -59,6 +59,7 @@ C {lab_pin.sym} 1520 300 0 0 {name=l50 lab=n1p}
 C {lab_pin.sym} 1520 320 0 0 {name=l51 lab=n1n}
 C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=cmo1}
 C {lab_pin.sym} 1520 360 0 0 {name=l53 lab=nb}
+C {lab_pin.sym} 1520 380 0 0 {name=l103 lab=icm}
 T {node 1 common mode} 1520 200 0 0 0.2 0.2 {}
 T {integrating node 2, output} -60 710 0 0 0.2 0.2 {}
 C {xschem/choir_gm_fwd.sym} 0 820 0 0 {name=x3}
@@ -100,18 +101,19 @@ C {lab_pin.sym} 1120 860 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 1120 880 0 0 {name=l80 lab=outn}
 C {lab_pin.sym} 1120 900 0 0 {name=l81 lab=cmo2}
 C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
+C {lab_pin.sym} 1120 940 0 0 {name=l104 lab=icm}
 T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
 T {input shunt} 400 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=3.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 1350 0 0 {name=l99 lab=inp}
-C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=inn}
-T {1 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=icm}
+T {2 x 0.5 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
 T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
 C {lab_pin.sym} 0 1410 0 0 {name=l84 lab=vss}
-T {2.9 pF, brings node 1 to the output's code-0 capacitance} -40 1425 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
+T {1.35 pF MIM} -40 1425 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 160 1380 0 0 {name=C2 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 1350 0 0 {name=l85 lab=n1n}
 C {lab_pin.sym} 160 1410 0 0 {name=l86 lab=vss}
 T {estimated wire loads} -60 1530 0 0 0.2 0.2 {}
@@ -134,3 +136,19 @@ C {lab_pin.sym} 640 1670 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1640 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 1610 0 0 {name=l97 lab=cml2}
 C {lab_pin.sym} 800 1670 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 1380 0 0 {name=R5 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 1350 0 0 {name=l105 lab=icm}
+C {lab_pin.sym} 600 1410 0 0 {name=l106 lab=inn}
+T {The midpoint icm is the input common mode, which the DAC holds at 0.70 V. Both common-mode loops take it as their reference.} 720 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M1 l=10.5u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} -20 1200 0 0 {name=l108 lab=n1p}
+C {lab_pin.sym} 20 1230 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l110 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1200 0 0 {name=M2 l=10.5u w=10.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1170 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 140 1200 0 0 {name=l112 lab=n1n}
+C {lab_pin.sym} 180 1230 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 180 1200 0 1 {name=l114 lab=vss}
+T {MOS gate, inverted at 0.70 V} -40 1245 0 0 0.2 0.2 {}
+T {Node 1 takes part of its capacitance from MOS gates, as the output takes its own from followers and fold devices. With MIM alone on node 1, Q at code 0 followed the MIM corner from 0.655 to 0.785.} -60 1100 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {ipin.sym} -600 -360 0 0 {name=p3 lab=inp}
 C {ipin.sym} -600 -340 0 0 {name=p4 lab=inn}
 C {opin.sym} -600 -320 0 0 {name=p5 lab=cmo}
 C {ipin.sym} -600 -300 0 0 {name=p6 lab=nb}
+C {ipin.sym} -600 -280 0 0 {name=p7 lab=ref}
 T {common-mode sense} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R1 w=0.5e-6 l=389e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l7 lab=inp}
@@ -60,33 +61,6 @@ C {lab_pin.sym} 20 810 0 1 {name=l35 lab=cmo}
 C {lab_pin.sym} 20 780 0 1 {name=l36 lab=vdd}
 T {0.8 uA/um, the density of every controlled load} -40 825 0 0 0.2 0.2 {}
 T {A rise of the sensed common mode takes current from M2 and lifts cmo, which throttles the loads.} 200 670 0 0 0.2 0.2 {}
-T {0.70 V reference} -60 930 0 0 0.2 0.2 {}
-T {The mirrored current falls where rsh rises, so I R holds 0.68 to 0.70 V over the corners, and nothing flows with nb low.} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l37 lab=pg}
-C {lab_pin.sym} -20 1040 0 0 {name=l38 lab=nb}
-C {lab_pin.sym} 20 1070 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 20 1040 0 1 {name=l40 lab=vss}
-T {10 uA, same device as the nb diode} -40 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1040 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1010 0 1 {name=l41 lab=vdd}
-C {lab_pin.sym} 140 1040 0 0 {name=l42 lab=pg}
-C {lab_pin.sym} 180 1070 0 1 {name=l43 lab=pg}
-C {lab_pin.sym} 180 1040 0 1 {name=l44 lab=vdd}
-T {two fingers against one for 5 uA} 120 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=M8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 300 1040 0 0 {name=l46 lab=pg}
-C {lab_pin.sym} 340 1070 0 1 {name=l47 lab=ref}
-C {lab_pin.sym} 340 1040 0 1 {name=l48 lab=vdd}
-C {sg13g2_pr/rppd.sym} 480 1040 0 0 {name=R4 w=0.5e-6 l=258.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 480 1010 0 0 {name=l49 lab=ref}
-C {lab_pin.sym} 480 1070 0 0 {name=l50 lab=vss}
-T {132 k} 440 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l51 lab=ref}
-C {lab_pin.sym} 640 1070 0 0 {name=l52 lab=vss}
-T {0.5 pF supply filter} 600 1085 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l53 lab=sense}
@@ -97,7 +71,5 @@ C {lab_pin.sym} 160 1330 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 1300 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 1270 0 0 {name=l57 lab=sb}
 C {lab_pin.sym} 320 1330 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1300 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 1270 0 0 {name=l59 lab=pg}
-C {lab_pin.sym} 480 1330 0 0 {name=l60 lab=vss}
 T {estimated wire loads} -60 1190 0 0 0.2 0.2 {}
+T {The reference is the common mode of the biquad input, taken at the midpoint of the input shunt. The DAC holds it at 0.70 V at every supply, where a current into rppd followed rsh and read 0.56 to 0.84 V over the crossed corners.} -60 930 0 0 0.2 0.2 {}

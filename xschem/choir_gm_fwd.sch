@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l9 lab=ap}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vss}
-T {40 uA each, held constant by the loop} -40 305 0 0 0.2 0.2 {}
+T {80 uA each, held constant by the loop} -40 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l13 lab=an}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
 T {2.1 k, sets Gm3 with the folds} 280 305 0 0 0.2 0.2 {}
 T {M1 runs at the fixed bias current, so its Vgs does not move and its source copies the gate. The whole signal current of the resistor flows in the feedback PMOS, whose current is folded out. Its linearity comes from the loop gain, not from I R.} 340 330 0 0 0.2 0.2 {}
 T {follower bias} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M3 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M3 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=vpb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=ap}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vdd}
-T {40 uA, 4 x the 8u diode} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 520 0 0 {name=M4 l=1u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {80 uA, 8 x the 8u diode} -40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 520 0 0 {name=M4 l=1u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=vpb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=an}
@@ -58,19 +58,19 @@ C {lab_pin.sym} 20 750 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l36 lab=ap}
 C {lab_pin.sym} 20 810 0 1 {name=l37 lab=sp}
 C {lab_pin.sym} 20 780 0 1 {name=l38 lab=vdd}
-T {150 uA, 2.5 times the resistor's peak current at the two-tone peak} -40 825 0 0 0.2 0.2 {}
+T {180 uA, 3.5 times the resistor's peak current at the two-tone peak} -40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l40 lab=an}
 C {lab_pin.sym} 180 810 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 180 780 0 1 {name=l42 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=M9 l=1u w=76u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=M9 l=1u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 1 {name=l43 lab=sp}
 C {lab_pin.sym} 300 780 0 0 {name=l44 lab=nb}
 C {lab_pin.sym} 340 810 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 340 780 0 1 {name=l46 lab=vss}
-T {190 uA, the bias and the feedback current} 280 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 780 0 0 {name=M10 l=1u w=76u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {270 uA, the bias and the feedback current} 280 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 780 0 0 {name=M10 l=1u w=112u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 750 0 1 {name=l47 lab=sn}
 C {lab_pin.sym} 460 780 0 0 {name=l48 lab=nb}
 C {lab_pin.sym} 500 810 0 1 {name=l49 lab=vss}
@@ -89,7 +89,7 @@ C {lab_pin.sym} 20 1270 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} -20 1300 0 0 {name=l56 lab=ap}
 C {lab_pin.sym} 20 1330 0 1 {name=l57 lab=ep}
 C {lab_pin.sym} 20 1300 0 1 {name=l58 lab=vdd}
-T {copy of the feedback current, 150 uA} -40 1345 0 0 0.2 0.2 {}
+T {copy of the feedback current, 180 uA} -40 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1300 0 0 {name=M12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1270 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 140 1300 0 0 {name=l60 lab=an}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 20 1530 0 1 {name=l63 lab=ep}
 C {lab_pin.sym} -20 1560 0 0 {name=l64 lab=ep}
 C {lab_pin.sym} 20 1590 0 1 {name=l65 lab=rp}
 C {lab_pin.sym} 20 1560 0 1 {name=l66 lab=vss}
-T {150 uA, 3.1 uA/um} -40 1605 0 0 0.2 0.2 {}
+T {140 uA, 2.9 uA/um, the copy less the trim sink} -40 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1560 0 0 {name=M14 l=1u w=48u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1530 0 1 {name=l67 lab=en}
 C {lab_pin.sym} 140 1560 0 0 {name=l68 lab=en}
@@ -112,7 +112,7 @@ C {lab_pin.sym} 340 1530 0 1 {name=l71 lab=outn}
 C {lab_pin.sym} 300 1560 0 0 {name=l72 lab=ep}
 C {lab_pin.sym} 340 1590 0 1 {name=l73 lab=qp}
 C {lab_pin.sym} 340 1560 0 1 {name=l74 lab=vss}
-T {twice the diode, 300 uA} 280 1605 0 0 0.2 0.2 {}
+T {twice the diode, 280 uA} 280 1605 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1560 0 0 {name=M16 l=1u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1530 0 1 {name=l75 lab=outp}
 C {lab_pin.sym} 460 1560 0 0 {name=l76 lab=en}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 180 2050 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 140 2080 0 0 {name=l92 lab=cmc}
 C {lab_pin.sym} 180 2110 0 1 {name=l93 lab=outn}
 C {lab_pin.sym} 180 2080 0 1 {name=l94 lab=vdd}
-T {The output sinks 300 uA a side. The rppd loads to vdd in the biquad supply about half and these loads the rest, so no PMOS current source carries signal current on the output node.} 340 1970 0 0 0.2 0.2 {}
+T {The output sinks 280 uA a side. The rppd loads to vdd in the biquad supply about half and these loads the rest.} 340 1970 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2340 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 2310 0 0 {name=l95 lab=sp}
@@ -168,3 +168,35 @@ C {lab_pin.sym} 800 2370 0 0 {name=l106 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 2340 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 960 2310 0 0 {name=l107 lab=vpb}
 C {lab_pin.sym} 960 2370 0 0 {name=l108 lab=vss}
+T {common-mode trim of the fold} -60 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=M19 l=1u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} -20 2600 0 0 {name=l110 lab=cmc}
+C {lab_pin.sym} 20 2630 0 1 {name=l111 lab=vi}
+C {lab_pin.sym} 20 2600 0 1 {name=l112 lab=vdd}
+T {2.1 uA, copy of the common-mode diode} -40 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=M20 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2570 0 1 {name=l113 lab=vi}
+C {lab_pin.sym} 140 2600 0 0 {name=l114 lab=nb}
+C {lab_pin.sym} 180 2630 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 180 2600 0 1 {name=l116 lab=vss}
+T {sink from nb} 120 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 2600 0 0 {name=C10 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 0 {name=l117 lab=vi}
+C {lab_pin.sym} 320 2630 0 0 {name=l118 lab=vss}
+T {0.6 pF} 280 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 2600 0 0 {name=M21 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 2570 0 1 {name=l119 lab=ep}
+C {lab_pin.sym} 460 2600 0 0 {name=l120 lab=vi}
+C {lab_pin.sym} 500 2630 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 500 2600 0 1 {name=l122 lab=vss}
+T {10 to 55 uA over the corners} 440 2645 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2600 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2570 0 1 {name=l123 lab=en}
+C {lab_pin.sym} 620 2600 0 0 {name=l124 lab=vi}
+C {lab_pin.sym} 660 2630 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 660 2600 0 1 {name=l126 lab=vss}
+T {The copy of the common-mode diode current charges vi against a fixed sink, so vi integrates the common-mode error and trims the fold current through M21 and M22. The rppd share of the output current moves with vdd and rsh, and the fast loop through the loads on cmc alone left 30 to 40 mV of error at the crossed corners.} 800 2490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1120 2340 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1120 2310 0 0 {name=l127 lab=vi}
+C {lab_pin.sym} 1120 2370 0 0 {name=l128 lab=vss}

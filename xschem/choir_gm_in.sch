@@ -13,47 +13,47 @@ C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
 T {input pair} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 20 290 0 1 {name=l11 lab=sp}
 C {lab_pin.sym} 20 260 0 1 {name=l12 lab=vss}
-T {8 uA/um, raises Vgs so the drain stays out of triode at fast_hot} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {3.9 uA/um, so gm is several times 2 / R} -40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 260 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {6.9 k, I R 0.56 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
+T {10.8 k, I R 1.7 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
 T {The 1 k shunt across the biquad input halves the swing at these gates, so Gm1 is twice Gm2 for about 0 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {80 uA, 8 x the nb unit} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {160 uA, 16 x the nb unit} -40 565 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vss}
 T {fixed loads} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
-T {44 uA, 4.4 x the bias diode} -40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=70u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {125 uA, 8.75 x the bias diode} -40 825 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
 C {lab_pin.sym} 180 810 0 1 {name=l33 lab=outn}
 C {lab_pin.sym} 180 780 0 1 {name=l34 lab=vdd}
-T {Five eighths of the tail current comes from fixed loads and the rest from the controlled ones. The controlled part covers the spread of the fixed part over the corners, and the smaller controlled share keeps the node-1 loop's phase margin.} 340 670 0 0 0.2 0.2 {}
+T {About four fifths of the tail current comes from fixed loads and the rest from the controlled ones. The small controlled share keeps the node-1 loop's phase margin, and the trim below covers the spread of the fixed part over the corners.} 340 670 0 0 0.2 0.2 {}
 T {common-mode controlled loads} -60 930 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=M7 l=1u w=41u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l35 lab=vdd}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 180 1270 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 140 1300 0 0 {name=l48 lab=vpb}
 C {lab_pin.sym} 180 1330 0 1 {name=l49 lab=vpb}
 C {lab_pin.sym} 180 1300 0 1 {name=l50 lab=vdd}
-T {10 uA at 0.63 uA/um} 120 1345 0 0 0.2 0.2 {}
+T {12 to 14 uA with the trim} 120 1345 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 1450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 0 1530 0 0 {name=l51 lab=sp}
@@ -89,3 +89,30 @@ C {lab_pin.sym} 160 1590 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 1560 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 0 {name=l55 lab=vpb}
 C {lab_pin.sym} 320 1590 0 0 {name=l56 lab=vss}
+T {common-mode trim of the fixed loads} -60 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=M11 l=1u w=2.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} -20 1820 0 0 {name=l58 lab=cmc}
+C {lab_pin.sym} 20 1850 0 1 {name=l59 lab=vi}
+C {lab_pin.sym} 20 1820 0 1 {name=l60 lab=vdd}
+T {2.1 uA, copy of the common-mode diode} -40 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1820 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1790 0 1 {name=l61 lab=vi}
+C {lab_pin.sym} 140 1820 0 0 {name=l62 lab=nb}
+C {lab_pin.sym} 180 1850 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 180 1820 0 1 {name=l64 lab=vss}
+T {sink from nb} 120 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 0 {name=l65 lab=vi}
+C {lab_pin.sym} 320 1850 0 0 {name=l66 lab=vss}
+T {2.4 pF} 280 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1820 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1790 0 1 {name=l67 lab=vpb}
+C {lab_pin.sym} 460 1820 0 0 {name=l68 lab=vi}
+C {lab_pin.sym} 500 1850 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 500 1820 0 1 {name=l70 lab=vss}
+T {2 to 4 uA into the bias diode} 440 1865 0 0 0.2 0.2 {}
+T {The copy of the common-mode diode current charges vi against a fixed sink, so vi integrates the common-mode error and adds current to the bias diode of the fixed loads. The loop settles where the controlled loads carry their nominal share. With the fast loop alone node 1 spread over 60 mV across the crossed corners. The integrator's gain is kept low, so its zero stays well below the node-1 loop's crossing at code 15.} 640 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 480 1560 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 480 1530 0 0 {name=l71 lab=vi}
+C {lab_pin.sym} 480 1590 0 0 {name=l72 lab=vss}
