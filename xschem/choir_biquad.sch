@@ -59,7 +59,7 @@ C {lab_pin.sym} 1520 300 0 0 {name=l50 lab=n1p}
 C {lab_pin.sym} 1520 320 0 0 {name=l51 lab=n1n}
 C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=cmo1}
 C {lab_pin.sym} 1520 360 0 0 {name=l53 lab=nb}
-C {lab_pin.sym} 1520 380 0 0 {name=l103 lab=icm}
+C {lab_pin.sym} 1520 380 0 0 {name=l103 lab=cmref}
 T {node 1 common mode} 1520 200 0 0 0.2 0.2 {}
 T {integrating node 2, output} -60 710 0 0 0.2 0.2 {}
 C {xschem/choir_gm_fwd.sym} 0 820 0 0 {name=x3}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1120 860 0 0 {name=l79 lab=outp}
 C {lab_pin.sym} 1120 880 0 0 {name=l80 lab=outn}
 C {lab_pin.sym} 1120 900 0 0 {name=l81 lab=cmo2}
 C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
-C {lab_pin.sym} 1120 940 0 0 {name=l104 lab=icm}
+C {lab_pin.sym} 1120 940 0 0 {name=l104 lab=cmref}
 T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
 T {input shunt} 400 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -152,3 +152,50 @@ C {lab_pin.sym} 180 1230 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 180 1200 0 1 {name=l114 lab=vss}
 T {MOS gate, inverted at 0.70 V} -40 1245 0 0 0.2 0.2 {}
 T {Node 1 takes part of its capacitance from MOS gates, as the output takes its own from followers and fold devices. With MIM alone on node 1, Q at code 0 followed the MIM corner from 0.655 to 0.785.} -60 1100 0 0 0.2 0.2 {}
+T {reference gate} -60 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=M3 l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} -20 1900 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 20 1930 0 1 {name=l117 lab=stb}
+C {lab_pin.sym} 20 1900 0 1 {name=l118 lab=vdd}
+T {weak pull-up, under 1 uA} -40 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1900 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1870 0 1 {name=l119 lab=stb}
+C {lab_pin.sym} 140 1900 0 0 {name=l120 lab=nb}
+C {lab_pin.sym} 180 1930 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 180 1900 0 1 {name=l122 lab=vss}
+T {pulls stb low while nb is up} 120 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1900 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1870 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 300 1900 0 0 {name=l124 lab=stb}
+C {lab_pin.sym} 340 1930 0 1 {name=l125 lab=run}
+C {lab_pin.sym} 340 1900 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1900 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1870 0 1 {name=l127 lab=run}
+C {lab_pin.sym} 460 1900 0 0 {name=l128 lab=stb}
+C {lab_pin.sym} 500 1930 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 500 1900 0 1 {name=l130 lab=vss}
+T {inverter} 280 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1900 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1870 0 1 {name=l131 lab=icm}
+C {lab_pin.sym} 620 1900 0 0 {name=l132 lab=run}
+C {lab_pin.sym} 660 1930 0 1 {name=l133 lab=cmref}
+C {lab_pin.sym} 660 1900 0 1 {name=l134 lab=vss}
+T {pass, no DC current} 600 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1870 0 1 {name=l135 lab=cmref}
+C {lab_pin.sym} 780 1900 0 0 {name=l136 lab=stb}
+C {lab_pin.sym} 820 1930 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 820 1900 0 1 {name=l138 lab=vss}
+T {pull-down with en low} 760 1945 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1900 0 0 {name=C9 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1870 0 0 {name=l139 lab=cmref}
+C {lab_pin.sym} 960 1930 0 0 {name=l140 lab=vss}
+T {0.1 pF} 920 1945 0 0 0.2 0.2 {}
+T {With en low nb falls, stb rises and the reference is cut from the input and pulled to ground. Held at the input common mode, the error pairs stayed on through their sink leakage and raised node 1 to 0.75 V, which added 5 uA of leakage a biquad at fast_hot.} 1100 1790 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1640 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 960 1610 0 0 {name=l141 lab=stb}
+C {lab_pin.sym} 960 1670 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1120 1640 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1120 1610 0 0 {name=l143 lab=run}
+C {lab_pin.sym} 1120 1670 0 0 {name=l144 lab=vss}
