@@ -101,17 +101,11 @@ C {lab_pin.sym} 920 630 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 920 600 0 0 {name=l64 lab=vss}
 T {driver gate replica} 1160 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSINK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l65 lab=sinkmid}
+C {lab_pin.sym} 1220 -30 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=nbref}
 C {lab_pin.sym} 1220 30 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l68 lab=vss}
-T {exactly 10 uA, Vds held at nb} 1260 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MSINKCAS l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 90 0 0 {name=l69 lab=pgate}
-C {lab_pin.sym} 1180 120 0 0 {name=l70 lab=iref}
-C {lab_pin.sym} 1220 150 0 0 {name=l71 lab=sinkmid}
-C {lab_pin.sym} 1220 120 0 0 {name=l72 lab=vss}
-T {half of the top reference} 1260 80 0 0 0.15 0.15 {}
+T {10 uA from the reference} 1260 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MPDIODE l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 210 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 1180 240 0 0 {name=l74 lab=pgate}
@@ -122,61 +116,23 @@ C {lab_pin.sym} 1220 330 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1180 360 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1220 390 0 0 {name=l79 lab=pgate}
 C {lab_pin.sym} 1220 360 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPGD l=1u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPGD l=1u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1180 480 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 1220 510 0 0 {name=l83 lab=vgdrv}
 C {lab_pin.sym} 1220 480 0 0 {name=l84 lab=vdd}
-T {100 uA} 1260 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MGDCAS l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l85 lab=vgdrv}
-C {lab_pin.sym} 1180 600 0 0 {name=l86 lab=vcrep}
-C {lab_pin.sym} 1220 630 0 0 {name=l87 lab=gdmid}
-C {lab_pin.sym} 1220 600 0 0 {name=l88 lab=vss}
-T {copy of the unit cascode} 1260 560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MGDIN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 690 0 0 {name=l89 lab=gdmid}
+T {fixed part, 65 uA} 1260 440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MGDIN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 690 0 0 {name=l89 lab=vgdrv}
 C {lab_pin.sym} 1180 720 0 0 {name=l90 lab=vgdrv}
 C {lab_pin.sym} 1220 750 0 0 {name=l91 lab=vss}
 C {lab_pin.sym} 1220 720 0 0 {name=l92 lab=vss}
-T {copy of the unit input device} 1260 680 0 0 0.15 0.15 {}
+T {copy of the unit input device, diode-connected because a cascode here left the triode region at fast_hot} 1260 680 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 840 0 0 {name=MGDOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 810 0 0 {name=l93 lab=vgdrv}
 C {lab_pin.sym} 1180 840 0 0 {name=l94 lab=enb}
 C {lab_pin.sym} 1220 870 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1220 840 0 0 {name=l96 lab=vss}
-T {cascode bias copy} 1460 -80 0 0 0.3 0.3 {}
-T {Built exactly as the vcas source of choir_drv_load, so vcrep tracks vcas} 1540 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MCSINK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l97 lab=pcas}
-C {lab_pin.sym} 1480 0 0 0 {name=l98 lab=nbref}
-C {lab_pin.sym} 1520 30 0 0 {name=l99 lab=vss}
-C {lab_pin.sym} 1520 0 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 120 0 0 {name=MCDIODE l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 90 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 1480 120 0 0 {name=l102 lab=pcas}
-C {lab_pin.sym} 1520 150 0 0 {name=l103 lab=pcas}
-C {lab_pin.sym} 1520 120 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 240 0 0 {name=MCOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 210 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 1480 240 0 0 {name=l106 lab=en}
-C {lab_pin.sym} 1520 270 0 0 {name=l107 lab=pcas}
-C {lab_pin.sym} 1520 240 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MCOUT l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 330 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 1480 360 0 0 {name=l110 lab=pcas}
-C {lab_pin.sym} 1520 390 0 0 {name=l111 lab=vcrep}
-C {lab_pin.sym} 1520 360 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MCASDIODE l=0.3u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 450 0 0 {name=l113 lab=vcrep}
-C {lab_pin.sym} 1480 480 0 0 {name=l114 lab=vcrep}
-C {lab_pin.sym} 1520 510 0 0 {name=l115 lab=vrrep}
-C {lab_pin.sym} 1520 480 0 0 {name=l116 lab=vss}
-T {cascode at 1/10 size} 1560 440 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1500 600 0 0 {name=RREP w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 570 0 0 {name=l117 lab=vrrep}
-C {lab_pin.sym} 1500 630 0 0 {name=l118 lab=vss}
-T {33 k} 1560 560 0 0 0.15 0.15 {}
 T {decoupling} 1760 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 0 0 0 {name=CNB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l119 lab=nb}
@@ -189,9 +145,6 @@ C {sg13g2_pr/cap_cmim.sym} 1800 240 0 0 {name=CGD model=cap_cmim w=30e-6 l=30e-6
 C {lab_pin.sym} 1800 210 0 0 {name=l123 lab=vgdrv}
 C {lab_pin.sym} 1800 270 0 0 {name=l124 lab=vss}
 T {about 1.35 pF} 1860 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 360 0 0 {name=CVC model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1800 330 0 0 {name=l125 lab=vcrep}
-C {lab_pin.sym} 1800 390 0 0 {name=l126 lab=vss}
 T {estimated wire loads} 2060 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW0 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l127 lab=enb}
@@ -208,22 +161,66 @@ C {lab_pin.sym} 2100 390 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 480 0 0 {name=CW4 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 450 0 0 {name=l135 lab=nbref}
 C {lab_pin.sym} 2100 510 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 570 0 0 {name=l137 lab=sinkmid}
-C {lab_pin.sym} 2100 630 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 720 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2100 690 0 0 {name=l139 lab=pgate}
 C {lab_pin.sym} 2100 750 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 840 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 810 0 0 {name=l141 lab=pcas}
-C {lab_pin.sym} 2100 870 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 960 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 930 0 0 {name=l143 lab=vcrep}
-C {lab_pin.sym} 2100 990 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1080 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 1050 0 0 {name=l145 lab=vrrep}
-C {lab_pin.sym} 2100 1110 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CW10 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2100 1170 0 0 {name=l147 lab=gdmid}
-C {lab_pin.sym} 2100 1230 0 0 {name=l148 lab=vss}
 T {estimated wire loads} 2100 2500 0 0 0.2 0.2 {}
+T {constant-gm core} 1460 -80 0 0 0.3 0.3 {}
+T {Units run on the sum of the fixed part and this constant-gm part. The sum follows the zero of the input pair third-order term over process and temperature, which neither part does alone.} 1540 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MGMA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l149 lab=gma}
+C {lab_pin.sym} 1480 0 0 0 {name=l150 lab=gma}
+C {lab_pin.sym} 1520 30 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l152 lab=vss}
+T {one finger of the unit input device} 1560 -40 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 120 0 0 {name=MGMB l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 90 0 0 {name=l153 lab=pgm}
+C {lab_pin.sym} 1480 120 0 0 {name=l154 lab=gma}
+C {lab_pin.sym} 1520 150 0 0 {name=l155 lab=gmsrc}
+C {lab_pin.sym} 1520 120 0 0 {name=l156 lab=vss}
+T {four times MGMA} 1560 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1500 240 0 0 {name=RGM w=2e-6 l=12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 210 0 0 {name=l157 lab=gmsrc}
+C {lab_pin.sym} 1500 270 0 0 {name=l158 lab=vss}
+T {1.6 k rppd, so gm tracks the load resistors} 1560 200 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MPGA l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 330 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 1480 360 0 0 {name=l160 lab=pgm}
+C {lab_pin.sym} 1520 390 0 0 {name=l161 lab=gma}
+C {lab_pin.sym} 1520 360 0 0 {name=l162 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 480 0 0 {name=MPGB l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 450 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 1480 480 0 0 {name=l164 lab=pgm}
+C {lab_pin.sym} 1520 510 0 0 {name=l165 lab=pgm}
+C {lab_pin.sym} 1520 480 0 0 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPGM l=0.5u w=11.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 570 0 0 {name=l167 lab=vdd}
+C {lab_pin.sym} 1480 600 0 0 {name=l168 lab=pgm}
+C {lab_pin.sym} 1520 630 0 0 {name=l169 lab=vgdrv}
+C {lab_pin.sym} 1520 600 0 0 {name=l170 lab=vdd}
+T {constant-gm part, 80 uA at tt} 1560 560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 720 0 0 {name=MSTART l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 690 0 0 {name=l171 lab=pgm}
+C {lab_pin.sym} 1480 720 0 0 {name=l172 lab=nbref}
+C {lab_pin.sym} 1520 750 0 0 {name=l173 lab=vss}
+C {lab_pin.sym} 1520 720 0 0 {name=l174 lab=vss}
+T {start-up, about 1 uA while en is high} 1560 680 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 840 0 0 {name=MPGOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 810 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1480 840 0 0 {name=l176 lab=en}
+C {lab_pin.sym} 1520 870 0 0 {name=l177 lab=pgm}
+C {lab_pin.sym} 1520 840 0 0 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 960 0 0 {name=MGAOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 0 {name=l179 lab=gma}
+C {lab_pin.sym} 1480 960 0 0 {name=l180 lab=enb}
+C {lab_pin.sym} 1520 990 0 0 {name=l181 lab=vss}
+C {lab_pin.sym} 1520 960 0 0 {name=l182 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 570 0 0 {name=CW5 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 540 0 0 {name=l183 lab=pgm}
+C {lab_pin.sym} 2100 600 0 0 {name=l184 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 810 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 780 0 0 {name=l185 lab=gma}
+C {lab_pin.sym} 2100 840 0 0 {name=l186 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 930 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2100 900 0 0 {name=l187 lab=gmsrc}
+C {lab_pin.sym} 2100 960 0 0 {name=l188 lab=vss}
