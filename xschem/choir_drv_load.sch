@@ -71,7 +71,7 @@ C {lab_pin.sym} 920 360 0 0 {name=l48 lab=vss}
 T {unit cascode density at tt} 960 320 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 900 480 0 0 {name=RREP w=0.5e-6 l=64e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 450 0 0 {name=l49 lab=vrep}
-C {lab_pin.sym} 900 510 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 900 510 0 0 {name=l50 lab=vrepb}
 T {33 k, input device Vds about 0.38 V at tt} 960 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 900 600 0 0 {name=CCAS model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 570 0 0 {name=l51 lab=vcas}
@@ -118,3 +118,9 @@ T {about 2.4 pF, the dominant pole of the common-mode loop} 1560 560 0 0 0.15 0.
 C {sg13g2_pr/cap_cpara.sym} 1200 0 0 0 {name=CW1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l77 lab=cmg}
 C {lab_pin.sym} 1200 30 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 720 0 0 {name=MEN l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 690 0 0 {name=l79 lab=vrepb}
+C {lab_pin.sym} 880 720 0 0 {name=l80 lab=nb}
+C {lab_pin.sym} 920 750 0 0 {name=l81 lab=vss}
+C {lab_pin.sym} 920 720 0 0 {name=l82 lab=vss}
+T {opens the RTOP branch while en is low, since nb is then at vss} 960 680 0 0 0.15 0.15 {}
