@@ -12,10 +12,10 @@ icas vdd vcas 10u
 xmcas vcas vcas vrep 0 sg13_lv_nmos w=1.6u l=0.3u ng=1
 xrrep vrep 0 0 rppd w=0.5e-6 l=64e-6 b=0
 
-* gate bias from a replica of one unit side at 100 uA; its devices follow choir_drv_unit
-irep vdd vg 100u
-xmrepcas vg vcas repmid 0 sg13_lv_nmos w=16u l=0.3u ng=4
-xmrepin repmid vg 0 0 sg13_lv_nmos w=8u l=0.13u ng=2
+* gate bias from a replica of one unit side at 135 uA; its devices follow choir_drv_unit
+irep vdd vg 135u
+xmrepcas vg vcas repmid 0 sg13_lv_nmos w=12u l=0.3u ng=4
+xmrepin repmid vg 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
 
 * I gates driven differentially through the coupling capacitors, Q gates held at AC ground
 vinp inp 0 dc 0 ac 0.5

@@ -1,10 +1,10 @@
 # Choir driver array layout
 
 # unit devices: width and length in um, fingers
-set in_w 8
+set in_w 6
 set in_l 0.13
 set in_ng 2
-set cas_w 16
+set cas_w 12
 set cas_l 0.3
 set cas_ng 4
 
