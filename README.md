@@ -100,8 +100,8 @@ a trim, are ignored.
 
 ## Running it
 
-The project needs the machine's EDA tools on PATH: ngspice 45, xschem, Icarus Verilog, GNU make,
-Python 3 and the sign-off command `signoff`, with the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `signoff`
+The project needs the machine's EDA tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog, GNU
+make, Python 3 and the sign-off command `signoff`, with the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `signoff`
 is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -113,18 +113,27 @@ and this runs the tests and the sign-off, the same as CI:
 
     bash .ci/run
 
-`make test` runs the tests alone, `make sim BENCH=band CORNER=fast_hot` one bench at one corner, and
-`make netlists` rebuilds the netlists from the schematics.
+`make test` runs the tests alone, `make sim BENCH=band CORNER=fast_hot` one bench at one corner,
+`make netlists` rebuilds the netlists from the schematics and `make layout` draws the driver array
+and extracts it. Three targets run what CI has no time for and record it in `runs/`:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make crossed` | each block's shortest bench at the five crossings of the specification's ranges that the locked corners leave out (`runs/crossed.toml`) | `runs/crossed.txt` |
+| `make mc` | `tx` at tt over five fixed mismatch seeds | `runs/mc.txt` |
+| `make long` | the detector axis at 432 and 864 MHz at every corner | `runs/long.txt` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells and their symbols |
+| `layout/` | the Magic script that draws the driver array (`choir_drv_array`) |
 | `spice/` | `choir_analog` and `choir` (hand-written levels), `choir_logic` (the trim logic in ngspice) |
 | `rtl/` | `choir_trim`, the trim sequencer |
 | `benches/` | ngspice decks, one a bench |
-| `scripts/` | measurement scripts around ngspice's Fourier tables and operating points |
-| `signoff/` | the sign-off configuration, its locked limits and the list of open items |
-| `tests/` | tests of the measurement scripts and of the trim logic, with their cases |
-| `doc/` | design review, design notes |
+| `scripts/` | measurement scripts around ngspice's Fourier tables and operating points, the run-time table, the finger merge of the extracted array and the layout picture |
+| `signoff/` | the sign-off configurations (the whole IP, the drawn array), the locked limits and the list of open items |
+| `runs/` | configurations and records of the runs too long for CI |
+| `tests/` | tests of the measurement scripts and of the trim logic, their cases, and the planted faults |
+| `doc/` | design review, design notes, the picture of the drawn array |
