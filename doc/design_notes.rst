@@ -119,6 +119,29 @@ Coupling capacitors charged by the operating point
    starts each baseband side at its common mode and joins the tone at a zero crossing. The image is
    then below -75 dBc (``rf_path``, every corner).
 
+Driver array layout
+-------------------
+
+The array is one row of 37 slots at a 3.4 um pitch: a dummy, 17 units, a centre dummy, 17 units and
+a dummy. Every group's centroid is the centre slot, each group spans both halves, and the I and Q
+groups alternate but for one pair on each side, which the odd group sizes force. The twelve gate
+buses run the whole row and every unit's risers cross the whole bundle, so every unit sees the same
+gate wiring and only the via picks the bus. ``signoff run signoff/choir_drv_array.toml`` passes
+DRC, LVS and the row ``channel_gm`` at every corner (extracted layout).
+
+Gate buses too close
+   At 0.25 um spacing each gate net carried 58 to 62 fF, 24 fF of it to each neighbour (I to Q, and
+   ia_p to ia_n), from 125 um of parallel Metal2 (``signoff extract``). At 1.0 um spacing, with the
+   vss bus one gap away, the gate nets carry 28.7 to 34.1 fF and at most 6.9 fF to a neighbour.
+
+Extraction a finger at a time
+   Magic writes one transistor a finger, 444 devices where the schematic has 136, which made a 20 ns
+   transient of the array 3.4 times slower and the whole-IP operating point 1.5 times slower. The
+   whole-IP benches simulate the extraction with each transistor's fingers merged into one device of
+   ng fingers with its junction areas summed (``scripts/merge_fingers.py``). That netlist gives the
+   cascodes about 2.4 fF less drain capacitance than Magic's and reads about 1 % more
+   transconductance in ``drv_array``.
+
 LO-feedthrough trim
 -------------------
 
