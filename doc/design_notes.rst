@@ -119,6 +119,72 @@ Coupling capacitors charged by the operating point
    starts each baseband side at its common mode and joins the tone at a zero crossing. The image is
    then below -75 dBc (``rf_path``, every corner).
 
+Driver swinging past its bias
+   The RF path alone (``rf_im3``: followers, networks, coupling, driver and load, fed two tones from
+   2 kohm a side and set for -18 dBm a tone) read -45.5 dBc at tt, -54.0 dBc at slow_cold and
+   -44.1 dBc at fast_hot. I and Q each carry half of every sideband, so at the envelope peak one
+   channel's units carry the whole output current, and a unit swung about 1.3 times its bias, not
+   half of it. The unit input pair now runs at 135 uA a side, near the zero of its third-order term
+   at every corner, and the load is 400 ohm a side with a PMOS bleed under a common-mode loop that
+   carries most of the DC. The driver's bias is the sum of a fixed mirror and a constant-gm current
+   from a beta multiplier on rppd, which moves the unit current 0.74 and 1.31 times from tt at
+   slow_cold and fast_hot. A beta multiplier alone moved it 0.62 and 1.49 times and read -51 dBc
+   at slow_cold. The bleed at l = 0.13 um cost about 3 dB of IM3 through its output conductance and
+   is now at l = 0.25 um. The cascode gate comes from a divider on vdd, which lifts the input
+   device's drain to 0.46 V at fast_hot (at 0.36 V the driver read -52.6 dBc), and an enable device
+   opens the divider, which would draw 11 uA with en low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ``rf_im3``, schematic
+        - tt
+        - slow_cold
+        - fast_hot
+      * - rfp - rfn, first circuit / now, dBc
+        - -45.5 / -60.5
+        - -54.0 / -52.5
+        - -44.1 / -58.7
+      * - group node, first circuit / now, dBc
+        - -54.9 / -61.6
+        - -52.6 / -55.0
+        - -54.2 / -64.3
+      * - follower output, first circuit / now, dBc
+        - -58.2 / -65.2
+        - -61.1 / -64.0
+        - -56.2 / -66.7
+      * - RF path current, first circuit / now, mA
+        - 10.49 / 12.74
+        - 9.99 / 9.76
+        - 10.98 / 16.62
+
+   Every tone read -18.0 +- 0.08 dBm. The driver meets its budget of -54 dBc at tt and fast_hot. At
+   slow_cold the networks set the figure: with the network level at 0.29 to 0.32 V the switches are
+   left with about 0.1 V of overdrive at the peaks. Switches of twice the width read -52.3 dBc there
+   and cost 1.1 dB of carrier, and were not kept.
+
+Gate coupling corner near the tone spacing
+   The coupling capacitors and the 99 kohm gate-bias resistors put a corner at 1.6 MHz, close to the
+   2.5 MHz spacing of the two tones, so the gate bias followed the envelope and took hundreds of ns
+   to settle, which read as a -48 dBc image in the driver's own bench. With 20 kohm the image is
+   -78 to -87 dBc.
+
+Bias replica cascode in triode
+   The cascode of the driver's bias replica had its drain on the diode node and fell into triode at
+   fast_hot (-88 mV of Vds - Vdsat, ``op``), as did the sink cascode at slow_cold (-16 mV). The
+   replica is now a diode-connected copy of the unit's input device, and both cascodes are gone. The
+   least Vds - Vdsat of the whole IP is 122 mV at tt, 111 mV at slow_cold and 84 mV at fast_hot
+   (``op``, schematic with the extracted array).
+
+What sets HRR3
+   HRR3 reads 53.6 dB on ``rf_path`` at tt. One change a run, on the RF path alone: switches of
+   twice the width 53.8 dB, no group-node wire and plate capacitance 52.9 dB, ideal followers through
+   50 ohm 52.6 dB, the LO through 1 ohm (no edge loading or pin imbalance) 53.6 dB, no dummy switches
+   53.2 dB, and the baseband at half scale 56.2 dB. None of the named effects moves it by more than
+   1 dB, and only the level does. Each channel's double-sideband signal, cubed, falls on 3fLO - fBB,
+   where the I and Q parts add, so part of the product is third-order distortion of the chain at
+   full scale. HRR3 stays under the stretch row's 55 dB.
+
 Driver array layout
 -------------------
 
