@@ -15,7 +15,7 @@ T {rfp load, 8 x 3.2 k} 260 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RP0 w=2e-6 l=23.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 30 0 0 {name=l2 lab=rfp}
-T {400 ohm a side, four times the first cut, which leaves two thirds of the signal current in the 100 ohm load. The bleed carries most of the DC.} 360 -40 0 0 0.15 0.15 {}
+T {400 ohm a side, so two thirds of the signal current reaches the 100 ohm load. The bleed carries most of the DC.} 360 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 300 120 0 0 {name=RP1 w=2e-6 l=23.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 90 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 300 150 0 0 {name=l4 lab=rfp}
