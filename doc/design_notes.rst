@@ -243,14 +243,26 @@ Comparator start
    with out high at every corner.
 
 Comparator offset
-   The offset was 4.6 mV sigma over 20 seeds at tt (``mm_comparator``), so about 14 mV at 3 sigma
+   The offset was 4.6 mV sigma over 20 seeds at tt (``mm_comparator``), about 14 mV at 3 sigma
    against the plan's 10 mV. A larger input pair (9.6 to 48 um2) and latch (0.9 to 8 um2) had moved
    sigma only from 5.1 to 4.0 mV. Runs of 20 seeds at tt showed where it comes from: longer
    precharge devices left sigma at 4.5 mV, and a latch of four times the area raised it to 5.9 mV,
    while a pair of the same area at l = 0.5 um (twice the gm) lowered it to 3.8 mV. The offset is
-   set by the latch, referred to the input through the pair's gm. The pair is now 288 um / 0.5 um and
-   the latch NMOS 8 um / 0.5 um, and sigma is 2.3 mV at tt, 1.8 mV at slow_cold and 2.7 mV at
-   fast_hot, 7.9 mV at 3 sigma at the worst corner (``mm_comparator``, schematic).
+   set by the latch, referred to the input through the pair's gm. A pair of 288 um / 0.5 um with the
+   latch NMOS at 8 um / 0.5 um read 2.3, 1.8 and 2.7 mV sigma at tt, slow_cold and fast_hot, 7.9 mV
+   at 3 sigma at the worst corner, but failed the decision run (next entry). The pair is now
+   96 um / 0.5 um, the first cut's gate area, with the smaller latch, and reads 3.6, 2.3 and
+   4.4 mV sigma at tt, slow_cold and fast_hot, 12.8 mV at 3 sigma at fast_hot (``mm_comparator``,
+   schematic). That row stays open.
+
+Swapped compare lost to charge sharing
+   With the 288 um pair, four of four decisions came out wrong at tt and fast_hot (``decision``):
+   both compares gave the same answer. Between the two compares the comparator swaps its inputs,
+   and each input's gate, still charged to one held sample, is connected to the other sample's hold
+   capacitor. The comparator's input takes 0.13 pF precharging and 0.59 pF comparing (96 um pair,
+   tt), against 1 pF of hold capacitance, and the larger pair took more than the hold capacitor, so
+   the swapped difference kept its sign. The hold capacitors are now 4 pF, and with the 96 um pair the
+   decisions are all right at tt, with 13.2 to 13.8 mV held (``decision``, schematic).
 
 Simulation
 ----------
