@@ -165,22 +165,6 @@ C {lab_pin.sym} 140 1900 0 0 {name=l120 lab=nb}
 C {lab_pin.sym} 180 1930 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 180 1900 0 1 {name=l122 lab=vss}
 T {pulls stb low while nb is up} 120 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1900 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1870 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 300 1900 0 0 {name=l124 lab=stb}
-C {lab_pin.sym} 340 1930 0 1 {name=l125 lab=run}
-C {lab_pin.sym} 340 1900 0 1 {name=l126 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1900 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1870 0 1 {name=l127 lab=run}
-C {lab_pin.sym} 460 1900 0 0 {name=l128 lab=stb}
-C {lab_pin.sym} 500 1930 0 1 {name=l129 lab=vss}
-C {lab_pin.sym} 500 1900 0 1 {name=l130 lab=vss}
-T {inverter} 280 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1900 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1870 0 1 {name=l131 lab=icm}
-C {lab_pin.sym} 620 1900 0 0 {name=l132 lab=run}
-C {lab_pin.sym} 660 1930 0 1 {name=l133 lab=cmref}
-C {lab_pin.sym} 660 1900 0 1 {name=l134 lab=vss}
 T {pass, no DC current} 600 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l135 lab=cmref}
@@ -196,6 +180,8 @@ T {With en low nb falls, stb rises and the reference is cut from the input and p
 C {sg13g2_pr/cap_cpara.sym} 960 1640 0 0 {name=C10 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 960 1610 0 0 {name=l141 lab=stb}
 C {lab_pin.sym} 960 1670 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 1640 0 0 {name=C11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1120 1610 0 0 {name=l143 lab=run}
-C {lab_pin.sym} 1120 1670 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1900 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1870 0 1 {name=l145 lab=icm}
+C {lab_pin.sym} 620 1900 0 0 {name=l146 lab=stb}
+C {lab_pin.sym} 660 1930 0 1 {name=l147 lab=cmref}
+C {lab_pin.sym} 660 1900 0 1 {name=l148 lab=vdd}

@@ -106,7 +106,7 @@ C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=C4 model=cap_cmim w=40e-6 l=40e-6 
 C {lab_pin.sym} 320 1790 0 0 {name=l65 lab=vi}
 C {lab_pin.sym} 320 1850 0 0 {name=l66 lab=vss}
 T {2.4 pF} 280 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1820 0 0 {name=M13 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1820 0 0 {name=M13 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1790 0 1 {name=l67 lab=vpb}
 C {lab_pin.sym} 460 1820 0 0 {name=l68 lab=vi}
 C {lab_pin.sym} 500 1850 0 1 {name=l69 lab=vss}
