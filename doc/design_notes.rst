@@ -84,6 +84,48 @@ Biquad past its linear range
    distortion is on the output node, where the products are 7 to 10 dB above those of node 1, so the
    stage misses its budget at slow_cold and fast_hot.
 
+Common mode at the crossed corners
+   The common-mode reference was a mirrored current into rppd, which followed the sheet resistance
+   and the temperature and read 0.56 to 0.84 V at the crossings of ``runs/crossed.toml``. The
+   output loop had only 10 dB of gain, because the rppd legs of Gm4 load the output, and the output
+   common mode read 0.61 V at slow_bcs and 0.81 V at fast_wcs, where ``stability`` found no
+   operating point (``biquad_ac``, ``stability``, schematic). The reference is now the input common
+   mode, taken at the midpoint of the input shunt (two 0.5 kohm halves), which the DAC holds at
+   0.70 V at every supply. Two slow integrators compare the common-mode diode current with a fixed
+   sink: one trims the fold current of Gm3, the other the bias of the fixed loads of Gm1, and the
+   loads on the control nets stay the fast path.
+
+Reference in standby
+   With the input common mode on their gates, the error pairs stayed on through their tail leakage
+   while en was low, node 1 rose to 0.75 V and the standby current to 50.8 uA at fast_hot
+   (``standby``). A pass switch now cuts the reference from the input when nb falls, and a
+   pull-down grounds it. An NMOS pass was too weak at 1.08 V and delayed start-up to 2,221 ns at
+   slow_cold (``startup``, against 2,000 ns), and a PMOS pass brought it to 1,310 ns.
+
+Cap-bank plates at fast_hot
+   An off bottom plate rested at 0 V through its off switch, swung 0.15 V below ground with the
+   output and turned the switch on, which cost 7 dB of IM3 at fast_hot. A long PMOS now holds each off
+   plate at the DC of its own node.
+
+Input transconductor distortion
+   Gm1 ran at gm·R near 1, and its own IM3 was -63 dBc at fast_hot, the largest part of the
+   biquad's total. Its pair is now 40 um wide at twice the tail current. At 80 um the input device
+   reached the edge of saturation at fast_hot, where its threshold is low. With the integrators,
+   keepers and this pair, ``biquad_im3`` reads -70.9 dBc at tt, -66.3 dBc at slow_cold and
+   -65.5 dBc at fast_hot, within the -62 dBc budget (schematic).
+
+Q over the capacitor corners
+   Node 1 carried only MIM capacitance while the output's code-0 capacitance comes mostly from
+   transistors, so Q at code 0 followed the MIM corner from 0.655 to 0.785. Node 1 now takes part of
+   its capacitance from MOS gates.
+
+Baseband offset from the Gm1 tails
+   A mismatch current of the Gm1 tails reaches the output divided by Gm2 (0.11 mS), so twice the
+   tail current raised the untrimmed offset at the networks to 11 to 12 mV sigma, and one seed of
+   20 reads 35.3 mV at slow_cold against the trim DAC's 35 mV (``mm_offset``, schematic). Tails at
+   l = 2 um halve their mismatch current, but that change has not run on the whole IP yet, and the
+   row stays open.
+
 Output node capacitance
    The output node carries 2.2 to 2.9 pF a side of its own (followers, fold devices, common-mode
    sense), and C2 = Q·Gm4/w0 then sets Gm4 near 0.5 mS. Gm and capacitors could not be lowered
