@@ -81,8 +81,8 @@ Biquad past its linear range
    The DC gain is now -0.87 dB at tt (-0.75 dB at slow_cold, -1.22 dB at fast_hot), 2.4 dB lower
    than the first cut, so the stages after it swing less. Q is 0.707 at tt, 0.655 at slow_cold and
    0.785 at fast_hot at code 0 (``biquad_ac``). The two biquads draw 3.3 mA. The remaining
-   distortion is on the output node, where the products are 7 to 10 dB above those of node 1, so the
-   stage misses its budget at slow_cold and fast_hot.
+   distortion was on the output node, where the products were 7 to 10 dB above those of node 1, and
+   the stage missed its budget at slow_cold and fast_hot until the changes of the next entries.
 
 Common mode at the crossed corners
    The common-mode reference was a mirrored current into rppd, which followed the sheet resistance
@@ -111,8 +111,8 @@ Input transconductor distortion
    Gm1 ran at gm·R near 1, and its own IM3 was -63 dBc at fast_hot, the largest part of the
    biquad's total. Its pair is now 40 um wide at twice the tail current. At 80 um the input device
    reached the edge of saturation at fast_hot, where its threshold is low. With the integrators,
-   keepers and this pair, ``biquad_im3`` reads -70.9 dBc at tt, -66.3 dBc at slow_cold and
-   -65.5 dBc at fast_hot, within the -62 dBc budget (schematic).
+   keepers and this pair, ``biquad_im3`` reads -70.8 dBc at tt, -65.9 dBc at slow_cold and
+   -66.1 dBc at fast_hot, within the -62 dBc budget, at 2.0 mA a biquad at tt (schematic).
 
 Q over the capacitor corners
    Node 1 carried only MIM capacitance while the output's code-0 capacitance comes mostly from
