@@ -24,59 +24,77 @@ feedthrough under a synthesisable sequencer.
 
 ## Results
 
-Every figure below is from a schematic simulation of the whole IP (or of the block named) at
-transistor level, with junction areas from the kit's models and estimated wire loads. They come from
-one `signoff run signoff/choir.toml` in a fresh clone of the repository (the CI check run), except
-the supply current, which was measured by `signoff sim` of the `idd` bench at each corner after its
-measure was mended. No figure here comes from the model or from an extracted layout: neither exists
-yet.
+The figures below come from schematic simulations of the whole IP at transistor level, with the
+driver array as its drawn layout's capacitance-only extraction and every other block with junction
+areas from the kit's models and estimated wire loads. Most come from one `signoff run
+signoff/choir.toml` in a fresh clone (the CI check run). The rows marked * come from `signoff sim` of
+their bench at each corner after a change to the common-mode reference switch of the biquad that
+followed that clone. No figure here comes from the model, which is not built yet.
 
 | Row | Bench | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_tt, function: carrier at fLO+fBB | tx | >= -15 dBm | -12.66 | -12.25 | -14.23 |
-| hrr3 | tx | >= 45 dB | 52.6 | 52.5 | 53.8 |
-| hrr5 | tx | >= 45 dB | 71.0 | 68.8 | 70.8 |
-| hrr3_stretch | tx | >= 55 dB (stretch) | 52.6 | 52.5 | 53.8 |
-| fundamental_band at 432 MHz | band | >= -15 dBm | -11.71 | -11.29 | -13.35 |
-| fundamental_band at 864 MHz | band | >= -15 dBm | -14.87 | -14.69 | -16.27 |
-| im3 | im3 | <= -45 dBc | -24.4 | -27.1 | -20.2 |
-| im3_level (both tones) | im3 | -18.5 to -17.5 dBm | -18.38, -18.59 | -18.27, -18.56 | -19.18, -19.46 |
-| supply_current (1.2 V, 27 C) | idd | <= 20 mA | 12.1 | 11.9 | 12.4 |
-| stability (least phase margin) | stability | >= 45 deg | 87.5 | 88.6 | 86.8 |
-| startup | startup | <= 2000 ns | 1075 | 1306 | 850 |
-| startup_rails | startup_rails | <= 2000 ns | 1047 | 1302 | 788 |
-| sideband_sense (Q sign flipped) | tx | >= 20 dB | +63.4 | | |
-| dc_headroom | op | >= 0 V | +0.022 | -0.128 | -0.088 |
-| standby_current (en low) | standby | <= 1 uA | 0.63 | 0.06 | 22.3 |
-| detector_gain | det_gain | >= 30 dB | 31.2 | 33.6 | 28.2 |
-| trim_decisions (wrong of four) | decision | 0 | 0, run stopped | 0, run stopped | 0, run stopped |
-| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 39.1, 39.3 | 43.8, 43.9 | 35.9, 36.1 |
+| function_tt, function: carrier at fLO+fBB, dBm | tx | >= -15 | -11.90 | -13.26 | -11.17 |
+| carrier_full_scale, dBm | tx | >= -12.0 | -11.90 | -13.26 (missed) | -11.17 |
+| hrr3, dB | tx | >= 45 | 55.3 | 56.0 | 54.6 |
+| hrr5, dB | tx | >= 45 | 73.2 | 74.0 | 70.9 |
+| hrr3_stretch, dB | tx | >= 55 (stretch) | 55.3 | 56.0 | 54.6 |
+| fundamental_band at 432 MHz, dBm | band | >= -15 | -10.93 | -12.26 | -10.24 |
+| fundamental_band at 864 MHz, dBm | band | >= -15 | -13.92 | -15.46 (missed) | -13.03 |
+| im3, dBc | im3 | <= -45 | -58.1 | -51.9 | -57.1 |
+| im3_level (both tones), dBm | im3 | -18.5 to -17.5 | -17.96, -18.14 | -17.96, -18.21 | -17.96, -18.08 |
+| supply_current (1.2 V, 27 C), mA | idd | <= 20 | 16.6 | 14.8 | 18.7 |
+| stability (least phase margin), deg * | stability | >= 45 | 62.6 | 58.6 | 60.7 |
+| startup, ns * | startup | <= 2000 | 1349 | 1310 | 1394 |
+| startup_rails, ns * | startup_rails | <= 2000 | 1239 | 1340 | 1209 |
+| sideband_sense (Q sign flipped), dB | tx | >= 20 | +41.9 | | |
+| dc_headroom, V * | op | >= 0 | 0.122 | 0.116 | 0.084 |
+| standby_current (en low), uA * | standby | <= 1 | 1.42 (missed) | 0.10 | 45.5 (missed) |
+| detector_gain, dB | det_gain | >= 30 | 34.5 | 36.9 | 31.7 |
+| trim_decisions (wrong of four) | decision | 0 | 0 | 0 | 0 |
+| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.3, 37.6 | 44.9, 44.6 | 33.6, 34.0 |
 
 HRR3 and HRR5 are the carrier at 610 MHz over the products at 1790 and 3010 MHz, with a 10 MHz
-full-scale tone. The `decision` runs stop with "timestep too small" at 2.175 us at every corner, and
-the four decisions that each printed before the stop are all right; the row counts as failed. The 864 MHz carrier
-misses at fast_hot, and the two-tone rows miss everywhere; the
-reasons, with every other open item, are in `signoff/pending`, which CI prints. The design notes in
-`doc/design_notes.rst` give the causes of the failures met so far, and `doc/design_review.rst` maps
-each finding of the plan's review to the bench that covers it. The rows of the real-number model
-(mismatch HRR, LRR, model agreement), the logic's sign-off rows and the drawn driver array are not
-built yet.
+full-scale tone. The supply current is the larger of transmit and trim at 1.2 V and 27 C. The
+mismatch rows run 20 fixed seeds at tt in the CI check run:
+
+| Row | Bench | Limit | Worst of 20 seeds |
+|---|---|---|---|
+| network_path_mismatch: RMS path error, % | mm_network | <= 1 | 0.27 |
+| driver_group_mismatch: worst group error, % | mm_driver | <= 5 | 1.80 |
+| dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.66 |
+| detector_offset, mV at 3 sigma | det_gain | <= 4 | 3.4 |
+| comparator_offset, mV at 3 sigma | mm_comparator | <= 10 | 10.4 (missed) |
+| baseband_offset: larger of I and Q, mV | mm_offset | <= 35 | 28.2 |
+
+The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
+LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
+and fast_hot against 12.1 mS (CI check run). The array is 125.8 um by 37.8 um
+(`doc/choir_drv_array.png`). Every row that misses, and every part not built yet, stands in
+`signoff/pending` with its reason, and CI prints it. The design notes in `doc/design_notes.rst`
+give the cause and fix of each failure met, with the figures of each stage alone, and
+`doc/design_review.rst` maps each finding of the plan's review to the bench that covers it.
 
 ### Run time
 
-Each transient bench prints its CPU seconds per simulated nanosecond (design review DR8). In the CI
-check run, with eight runs at once on eight cores:
+Every deck prints its CPU time and every transient its simulated ns, and `.ci/run` prints a table of
+both for every run (`scripts/runtime.py`). In the CI check run, with eight runs at once on eight cores:
 
-| Bench | Simulated | CPU s/ns |
-|---|---|---|
-| tx (600 MHz) | 200 ns | 3.6 to 3.7 |
-| band (432 / 864 MHz) | 183 ns | 2.8 to 3.0 / 4.8 |
-| im3 | 150 ns + 450 ns | 3.3 to 3.8 |
-| idd | 160 ns | 4.6 (from `signoff sim`, three corners at once) |
-| startup | 2.5 us, LO frozen | 0.65 |
+| Bench | Runs | Simulated a run | CPU minutes a run | CPU s/ns |
+|---|---|---|---|---|
+| im3 | 3 | 535 ns | 32.7 to 35.4 | 3.7 to 4.0 |
+| band (432 / 864 MHz) | 6 | 183 ns | up to 29.6 | 7.0 to 9.7 |
+| tx (and the sideband check) | 4 | 200 ns | 26.0 to 26.9 | 4.7 to 8.1 |
+| decision | 3 | 2.2 us, detector and comparator | 24.5 to 25.1 | |
+| idd | 3 | 160 ns | about 13 | 4.9 to 5.0 |
+| det_axis | 3 | 1.6 us, detector alone | about 16 | |
+| startup, startup_rails | 6 | 2.5 us, LO frozen | about 2 | 0.03 to 0.05 |
+| DC and AC benches, 20 seeds each for the mismatch rows | 139 | | under 1 | |
 
-The CI check run took 84 minutes in all (550 CPU minutes). The `im3` runs take about 35 CPU minutes
-each and the start-up runs about 27, so the whole run is well over the 30 minutes that CI aims at.
+The CI check run took 83 minutes and 523 CPU minutes; its longest run took 35 CPU minutes. The
+whole-IP transient costs 7 to 10 CPU s a simulated ns with the trim logic in the loop and about 4
+without it (`im3`). CI is over the plan's 60 minutes on this machine, which stands in
+`signoff/pending`. The start-up runs cost fifteen times less than before, since a frozen LO now
+leaves no breakpoints in the run (design notes).
 
 ## Ports
 
