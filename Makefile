@@ -27,27 +27,25 @@ main: all
 sim: all
 	signoff sim signoff/choir.toml $(BENCH) --corner $(CORNER)
 
+# Record benches of a configuration at some corners in runs/NAME.txt: $(call record,NAME,BENCHES,CORNERS,OPTIONS)
+define record
+	@mkdir -p runs
+	@echo "# Written by make $(1) (corners $(3)) from runs/$(1).toml" >runs/$(1).txt
+	@for bench in $(2); do \
+	  echo "## $$bench" >>runs/$(1).txt; \
+	  signoff sim runs/$(1).toml $$bench --corner $(3) $(4) >>runs/$(1).txt 2>&1; \
+	  echo "exit status $$?" >>runs/$(1).txt; \
+	done
+	@cat runs/$(1).txt
+endef
+
 # Runs too long for CI, recorded with their failures in runs/long.txt
 long: all
-	@mkdir -p runs
-	@echo "# Written by make long (LONG_CORNERS=$(LONG_CORNERS)) from runs/long.toml" >runs/long.txt
-	@for bench in det_axis_band; do \
-	  echo "## $$bench" >>runs/long.txt; \
-	  signoff sim runs/long.toml $$bench --corner $(LONG_CORNERS) >>runs/long.txt 2>&1; \
-	  echo "exit status $$?" >>runs/long.txt; \
-	done
-	@cat runs/long.txt
+	$(call record,long,det_axis_band,$(LONG_CORNERS),)
 
 # Each block's shortest bench at the crossings that the locked corners leave out, in runs/crossed.txt
 crossed: all
-	@mkdir -p runs
-	@echo "# Written by make crossed (CROSSED_CORNERS=$(CROSSED_CORNERS)) from runs/crossed.toml" >runs/crossed.txt
-	@for bench in $(CROSSED_BENCHES); do \
-	  echo "## $$bench" >>runs/crossed.txt; \
-	  signoff sim runs/crossed.toml $$bench --corner $(CROSSED_CORNERS) --samples 0 >>runs/crossed.txt 2>&1; \
-	  echo "exit status $$?" >>runs/crossed.txt; \
-	done
-	@cat runs/crossed.txt
+	$(call record,crossed,$(CROSSED_BENCHES),$(CROSSED_CORNERS),--samples 0)
 
 # The whole IP at typical over five fixed mismatch seeds, in runs/mc.txt
 mc: all
