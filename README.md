@@ -66,6 +66,12 @@ mismatch rows run 20 fixed seeds at tt in the CI check run:
 | comparator_offset, mV at 3 sigma | mm_comparator | <= 10 | 10.4 (missed) |
 | baseband_offset: larger of I and Q, mV | mm_offset | <= 35 | 28.2 |
 
+At the five crossings of the specification's ranges that the locked corners leave out (`make
+crossed`, recorded in `runs/crossed.txt`), the biquad holds its common mode within 8 mV of 0.70 V,
+the loops keep 59 deg of margin, the DAC stays monotonic, the detector keeps 30.8 dB, every
+transistor stays saturated and the IP starts within 1,666 ns, but the standby current misses at the
+three hot crossings (schematic).
+
 The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
 LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
 and fast_hot against 12.1 mS (CI check run). The array is 125.8 um by 37.8 um
