@@ -67,7 +67,7 @@ mismatch rows run 20 fixed seeds at tt in the CI check run:
 | baseband_offset: larger of I and Q, mV | mm_offset | <= 35 | 28.2 |
 
 At the five crossings of the specification's ranges that the locked corners leave out (`make
-crossed`, recorded in `runs/crossed.txt`), the biquad holds its common mode within 8 mV of 0.70 V,
+crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes within 16 mV of 0.70 V,
 the loops keep 59 deg of margin, the DAC stays monotonic, the detector keeps 30.8 dB, every
 transistor stays saturated and the IP starts within 1,666 ns, but the standby current misses at the
 three hot crossings (schematic).
