@@ -11,7 +11,7 @@ CORNER ?= tt
 .PHONY: all netlists rtl layout test main signoff sim long crossed mc clean
 LONG_CORNERS ?= tt,slow_cold,fast_hot
 CROSSED_CORNERS ?= slow_hot_low,fast_cold,fast_hot_low,slow_bcs,fast_wcs
-CROSSED_BENCHES ?= biquad_ac stability trimdac_dc det_gain mm_comparator op standby rf_path startup
+CROSSED_BENCHES ?= biquad_ac stability mm_trimdac det_gain mm_comparator op standby rf_path startup
 
 all: netlists rtl layout
 

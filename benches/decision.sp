@@ -1,9 +1,12 @@
-choir_detector and choir_comparator: one trim decision for each sign of a leak on each axis
+choir_detector and choir_comparator: one trim decision for each sign of a leak on one axis
 
 .param flo = 600e6
 .param tlo = {1/flo}
 .param leak = 1m
 .param tcase = 550n
+
+* Axis of the leak, 0 for I and 1 for Q; each axis is a run of its own
+.param axis = 0
 
 * Every 25 ns edge of the sequence falls on an LO edge at 600 MHz, and one pair of such breakpoints
 * (2.175 us) differs by a rounding error, where the time step collapsed. The sequence runs 0.37 ns late.
@@ -33,10 +36,10 @@ r225 s225 lo225 50
 r270 s270 lo270 50
 r315 s315 lo315 50
 
-* Leak of 1 mV peak differential, in degrees of delay after the fundamental of lo0:
-* on the I axis (22.5) and against it (202.5), then on the Q axis (112.5) and against it (292.5)
-vph ph 0 pwl(0 22.5 {1*tcase} 22.5 {1*tcase+1n} 202.5 {2*tcase} 202.5 {2*tcase+1n} 112.5
-+ {3*tcase} 112.5 {3*tcase+1n} 292.5) td={tshift}
+* Leak of 1 mV peak differential, in degrees of delay after the fundamental of lo0: on the I axis
+* (22.5) and against it (202.5), or on the Q axis (112.5) and against it (292.5). The second case
+* starts from the first one's held state of the opposite sign.
+vph ph 0 pwl(0 {22.5+90*axis} {tcase} {22.5+90*axis} {tcase+1n} {202.5+90*axis}) td={tshift}
 bsp srcp 0 v = 0.86 + {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 bsn srcn 0 v = 0.86 - {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 
@@ -49,24 +52,17 @@ cload rfp rfn 1p
 * swapped settle to 125 ns (ten and six time constants of the low-pass): settle, hold A, swap,
 * hold B, compare direct, compare swapped, release. The settling error printed below shows it.
 vden den 0 {vdd}
-vselq selq 0 pwl(0 0 {2*tcase} 0 {2*tcase+0.1n} {vdd}) td={tshift}
-vha hold_a 0 pwl(0 0 200n 0 200.1n {vdd} 550n {vdd} 550.1n 0 750n 0 750.1n {vdd} 
-+ 1100n {vdd} 1100.1n 0 1300n 0 1300.1n {vdd} 1650n {vdd} 1650.1n 0 1850n 0 1850.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0) td={tshift}
-vswap swap 0 pwl(0 0 225n 0 225.1n {vdd} 550n {vdd} 550.1n 0 775n 0 775.1n {vdd} 
-+ 1100n {vdd} 1100.1n 0 1325n 0 1325.1n {vdd} 1650n {vdd} 1650.1n 0 1875n 0 1875.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0) td={tshift}
-vhb hold_b 0 pwl(0 0 350n 0 350.1n {vdd} 550n {vdd} 550.1n 0 900n 0 900.1n {vdd} 
-+ 1100n {vdd} 1100.1n 0 1450n 0 1450.1n {vdd} 1650n {vdd} 1650.1n 0 2000n 0 2000.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0) td={tshift}
-vcclk cmp_clk 0 pwl(0 0 375n 0 375.1n {vdd} 425n {vdd} 425.1n 0 475n 0 475.1n {vdd} 
-+ 525n {vdd} 525.1n 0 925n 0 925.1n {vdd} 975n {vdd} 975.1n 0 1025n 0 1025.1n {vdd} 
-+ 1075n {vdd} 1075.1n 0 1475n 0 1475.1n {vdd} 1525n {vdd} 1525.1n 0 1575n 0 1575.1n {vdd} 
-+ 1625n {vdd} 1625.1n 0 2025n 0 2025.1n {vdd} 2075n {vdd} 2075.1n 0 2125n 0 2125.1n {vdd} 
-+ 2175n {vdd} 2175.1n 0) td={tshift}
-vcswap cmp_swap 0 pwl(0 0 425n 0 425.1n {vdd} 550n {vdd} 550.1n 0 975n 0 975.1n {vdd} 
-+ 1100n {vdd} 1100.1n 0 1525n 0 1525.1n {vdd} 1650n {vdd} 1650.1n 0 2075n 0 2075.1n {vdd} 
-+ 2200n {vdd} 2200.1n 0) td={tshift}
+vselq selq 0 {vdd*axis}
+vha hold_a 0 pwl(0 0 200n 0 200.1n {vdd} 550n {vdd} 550.1n 0 750n 0 750.1n {vdd} 1100n {vdd} 1100.1n
++ 0) td={tshift}
+vswap swap 0 pwl(0 0 225n 0 225.1n {vdd} 550n {vdd} 550.1n 0 775n 0 775.1n {vdd} 1100n {vdd} 1100.1n
++ 0) td={tshift}
+vhb hold_b 0 pwl(0 0 350n 0 350.1n {vdd} 550n {vdd} 550.1n 0 900n 0 900.1n {vdd} 1100n {vdd} 1100.1n
++ 0) td={tshift}
+vcclk cmp_clk 0 pwl(0 0 375n 0 375.1n {vdd} 425n {vdd} 425.1n 0 475n 0 475.1n {vdd} 525n {vdd}
++ 525.1n 0 925n 0 925.1n {vdd} 975n {vdd} 975.1n 0 1025n 0 1025.1n {vdd} 1075n {vdd} 1075.1n 0) td={tshift}
+vcswap cmp_swap 0 pwl(0 0 425n 0 425.1n {vdd} 550n {vdd} 550.1n 0 975n 0 975.1n {vdd} 1100n {vdd}
++ 1100.1n 0) td={tshift}
 
 xdet vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hold_a hold_b nbx outa outb
 + choir_detector
@@ -77,7 +73,7 @@ ccmp cmp_out 0 5f
 
 * A 40 ps step limit in place of 10 ps moved no held value by more than 0.01 mV and no decision
 * (paired runs at tt), and saves about a tenth of the run.
-.tran 10p {4*tcase} 0 40p
+.tran 10p {2*tcase} 0 40p
 
 .control
 run
@@ -85,9 +81,9 @@ let half = v(vdd)[0] / 2
 
 * held difference and the two compares of every case
 let wrong = 0
-let held = vector(4)
+let held = vector(2)
 let k = 0
-while k < 4
+while k < 2
   let kk = k + 1
   meas tran tb when v(hold_b)=$&half rise=$&kk
   let tm = tb + 20e-9
@@ -99,7 +95,7 @@ while k < 4
   meas tran o2 find v(cmp_out) at=$&t2
   let r1 = o1 gt half
   let r2 = o2 gt half
-  let sign = 1 - 2 * (k eq 1 or k eq 3)
+  let sign = 1 - 2 * (k eq 1)
   let wrong = wrong + ((sign gt 0) * (r1 eq 0 or r2 eq 1) + (sign lt 0) * (r1 eq 1 or r2 eq 0))
   let held_mv = 1000 * (va - vb)
   echo case $&k sign $&sign held $&held_mv mV r1 $&r1 r2 $&r2
@@ -107,17 +103,14 @@ while k < 4
   let k = k + 1
 end
 let wrong_decisions = wrong
-let held_i_pos_mv = held[0]
-let held_i_neg_mv = held[1]
-let held_q_pos_mv = held[2]
-let held_q_neg_mv = held[3]
-print wrong_decisions held_i_pos_mv held_i_neg_mv held_q_pos_mv held_q_neg_mv
+let held_pos_mv = held[0]
+let held_neg_mv = held[1]
+print wrong_decisions held_pos_mv held_neg_mv
 
 * Offsets after the mixer cancel in A - B, so what remains of a leak and its opposite is
 * incomplete settling within the shortened sequence.
-let settle_error_i_mv = (held[0] + held[1]) / 2
-let settle_error_q_mv = (held[2] + held[3]) / 2
-print settle_error_i_mv settle_error_q_mv
+let settle_error_mv = (held[0] + held[1]) / 2
+print settle_error_mv
 rusage time
 .endc
 .end

@@ -10,13 +10,13 @@ vtrim trim 0 pwl(0 0 20n 0 20.1n {vdd})
 .save i(vdd) v(xdut.den)
 
 .control
-tran 20p 160n 0 20p
+tran 20p 135n 0 20p
 
 * Average over whole LO periods before and after the detector is on
-meas tran idd_tx avg i(vdd) from=10n to=55n
-meas tran idd_trim avg i(vdd) from=115n to=160n
-meas tran den_low max v(xdut.den) from=10n to=55n
-meas tran den_high min v(xdut.den) from=110n to=160n
+meas tran idd_tx avg i(vdd) from=10n to=40n
+meas tran idd_trim avg i(vdd) from=115n to=135n
+meas tran den_low max v(xdut.den) from=10n to=40n
+meas tran den_high min v(xdut.den) from=110n to=135n
 
 * Take the larger of the two, and report it only when the detector really was off, then on
 let idd_tx_ma = -1000*idd_tx
@@ -36,7 +36,7 @@ if den_low < 0.1
 else
   echo "den was high in the transmit window: no transmit current"
 end
-let sim_ns = 160
+let sim_ns = 135
 print sim_ns
 rusage time
 .endc

@@ -1,4 +1,4 @@
-Choir trim DAC over its 64 codes, for mismatch
+Choir trim DAC over its 64 codes into the biquad
 vdd vdd 0 {vdd}
 iref0 vdd nb 10u
 xmb nb nb 0 0 sg13_lv_nmos w=4u l=1u ng=1
@@ -37,6 +37,9 @@ set high = $&supply
 * Step through every code; results live in the constant plot, which each operating point can see
 setplot const
 let current = vector(64) * 0
+let output = vector(64) * 0
+let common = vector(64) * 0
+let supply_current = vector(64) * 0
 let code = 0
 while code < 64
   let rest = code
@@ -50,6 +53,9 @@ while code < 64
   end
   op
   let current[code] = (i(vprobep) - i(vproben)) * 1e6
+  let output[code] = (v(outp) - v(outn)) * 1e3
+  let common[code] = (v(outp) + v(outn)) / 2
+  let supply_current[code] = -i(vdd) * 1e6
   let code = code + 1
 end
 
@@ -70,7 +76,11 @@ let dac_lsb_ua = lsb
 let dac_step_min_lsb = vecmin(step)
 let dac_dnl_worst_lsb = vecmax(abs(step - 1))
 let dac_mid_ua = current[32]
-print dac_lsb_ua dac_step_min_lsb dac_dnl_worst_lsb dac_mid_ua
+let dac_range_ua = (current[63] - current[0]) / 2
+let dac_lsb_mv = (output[33] - output[31]) / 2
+let vout_cm = common[32]
+let supply_ua = supply_current[32]
+print dac_lsb_ua dac_step_min_lsb dac_dnl_worst_lsb dac_mid_ua dac_range_ua dac_lsb_mv vout_cm supply_ua
 print bit
 rusage time
 .endc

@@ -365,3 +365,20 @@ Two-tone level set from a half-scale tone
    each of two tones does to third order, over 20 carrier periods (85 ns in place of 150 ns). The
    two-tone run then checks both tones, and when one is more than 0.35 dB off it runs once more with
    each tone corrected.
+
+CI over its time
+   The CI check run took 83 minutes and 523 CPU minutes, against the plan's 60 minutes. Two causes
+   were found. A whole-IP run costs 4.9 CPU s a simulated ns alone and 7.8 s/ns with eight runs
+   sharing the machine (``tx``, tt), and the LO edges set that cost, not the step limit: with a 40 ps
+   limit and a 25 ns shorter settle, ``tx`` ran at 5.0 s/ns against 4.9 s/ns, and HRR5 moved by
+   0.38 dB and HRR3 by 0.11 dB, so neither change was kept. An LO of tanh edges, which sets no
+   breakpoints, ran about 15 % slower over the first 30 ns. Second, ``signoff`` starts runs in the
+   order of the rows, the specification's first, so the three 25-minute ``decision`` runs started
+   last and ran alone for the last 15 minutes.
+
+   The sideband check is now a bench of its own, a 20 MHz tone over a 50 ns period (100 ns and about
+   10 CPU minutes, ``sideband``, tt), in place of a 200 ns ``tx`` run of 16 to 26 CPU minutes. The
+   ``idd`` run averages over 30 ns of transmit and 20 ns of trim, 135 ns in place of 160 ns, which
+   moved the transmit current by 0.006 mA and the trim current by 0.10 mA, which stays 0.7 mA under
+   the transmit one (``idd``, tt). The ``decision`` bench runs each axis as a run of its own, the second case still
+   starting from the held state of the first, so its six runs of 1.1 us fill the end of a CI run.

@@ -50,7 +50,7 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
        13 to 21 % of trims.
      - LRR row
      - LSB 1.1 mV at the networks (0.6 uA differential), range +-35 mV.
-     - ``trimdac_dc`` measures the LSB; the model case with both axes 0.97 LSB above a code is not
+     - ``mm_trimdac`` measures the LSB; the model case with both axes 0.97 LSB above a code is not
        built yet.
    * - DR6
      - A CMFB in every transconductor doubles the loop gain on a shared node, a bench that breaks
@@ -65,7 +65,7 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
      - Carrier row
      - Q leads with I = cos, Q = -sin; DAC direction and detector sign stated.
      - ``sideband_sense`` (``tx`` with Q = +sin puts the 590 MHz tone above the 610 MHz one);
-       ``trimdac_dc`` (code direction) and ``decision`` (detector sign).
+       ``mm_trimdac`` (code direction) and ``decision`` (detector sign).
    * - DR8
      - A start-up run with the LO on takes about 100 CPU minutes a corner, and the run count left
        out the seeds.
