@@ -64,7 +64,7 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
        the sideband.
      - Carrier row
      - Q leads with I = cos, Q = -sin; DAC direction and detector sign stated.
-     - ``sideband_sense`` (``tx`` with Q = +sin puts the 590 MHz tone above the 610 MHz one);
+     - ``sideband_sense`` (``sideband``: with Q = +sin the 580 MHz tone reads above the 620 MHz one);
        ``mm_trimdac`` (code direction) and ``decision`` (detector sign).
    * - DR8
      - A start-up run with the LO on takes about 100 CPU minutes a corner, and the run count left
