@@ -103,7 +103,7 @@ T {driver gate replica} 1160 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MSINK l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l65 lab=pgate}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=nbref}
-C {lab_pin.sym} 1220 30 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 1220 30 0 0 {name=l67 lab=sinkfoot}
 C {lab_pin.sym} 1220 0 0 0 {name=l68 lab=vss}
 T {10 uA from the reference} 1260 -40 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MPDIODE l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -224,3 +224,10 @@ C {lab_pin.sym} 2100 840 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 930 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 900 0 0 {name=l187 lab=gmsrc}
 C {lab_pin.sym} 2100 960 0 0 {name=l188 lab=vss}
+T {power-down} 2400 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 40 0 0 {name=MSINKF l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 10 0 1 {name=l189 lab=sinkfoot}
+C {lab_pin.sym} 2420 40 0 0 {name=l190 lab=en}
+C {lab_pin.sym} 2460 70 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 2460 40 0 1 {name=l192 lab=vss}
+T {stacks the off replica sink, 0.14 mV at 10 uA} 2400 85 0 0 0.2 0.2 {}

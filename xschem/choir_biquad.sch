@@ -32,6 +32,7 @@ C {lab_pin.sym} -80 340 0 0 {name=l22 lab=n1p}
 C {lab_pin.sym} -80 360 0 0 {name=l23 lab=n1n}
 C {lab_pin.sym} -80 380 0 0 {name=l24 lab=cml1}
 C {lab_pin.sym} -80 400 0 0 {name=l25 lab=nb}
+C {lab_pin.sym} -80 420 0 0 {name=l169 lab=enable}
 T {Gm1, input} -80 200 0 0 0.2 0.2 {}
 C {xschem/choir_gm.sym} 400 260 0 0 {name=x2}
 C {lab_pin.sym} 320 260 0 0 {name=l26 lab=vdd}
@@ -42,6 +43,7 @@ C {lab_pin.sym} 320 340 0 0 {name=l30 lab=n1p}
 C {lab_pin.sym} 320 360 0 0 {name=l31 lab=n1n}
 C {lab_pin.sym} 320 380 0 0 {name=l32 lab=cml1}
 C {lab_pin.sym} 320 400 0 0 {name=l33 lab=nb}
+C {lab_pin.sym} 320 420 0 0 {name=l170 lab=enable}
 T {Gm2, feedback} 320 200 0 0 0.2 0.2 {}
 C {xschem/choir_capbank.sym} 800 260 0 0 {name=x5}
 C {lab_pin.sym} 720 260 0 0 {name=l34 lab=vss}
@@ -60,6 +62,7 @@ C {lab_pin.sym} 1520 320 0 0 {name=l51 lab=n1n}
 C {lab_pin.sym} 1520 340 0 0 {name=l52 lab=cmo1}
 C {lab_pin.sym} 1520 360 0 0 {name=l53 lab=nb}
 C {lab_pin.sym} 1520 380 0 0 {name=l103 lab=cmref}
+C {lab_pin.sym} 1520 400 0 0 {name=l172 lab=enable}
 T {node 1 common mode} 1520 200 0 0 0.2 0.2 {}
 T {integrating node 2, output} -60 710 0 0 0.2 0.2 {}
 C {xschem/choir_gm_fwd.sym} 0 820 0 0 {name=x3}
@@ -71,12 +74,13 @@ C {lab_pin.sym} -80 900 0 0 {name=l58 lab=outp}
 C {lab_pin.sym} -80 920 0 0 {name=l59 lab=outn}
 C {lab_pin.sym} -80 940 0 0 {name=l60 lab=cml2}
 C {lab_pin.sym} -80 960 0 0 {name=l61 lab=nb}
+C {lab_pin.sym} -80 980 0 0 {name=l171 lab=enable}
 T {Gm3, folded} -80 760 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 360 860 0 0 {name=R1 w=1e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 830 0 0 {name=l62 lab=vdd}
+C {lab_pin.sym} 360 830 0 0 {name=l62 lab=gm4top}
 C {lab_pin.sym} 360 890 0 0 {name=l63 lab=outp}
 C {sg13g2_pr/rppd.sym} 520 860 0 0 {name=R2 w=1e-6 l=13.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 830 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 520 830 0 0 {name=l64 lab=gm4top}
 C {lab_pin.sym} 520 890 0 0 {name=l65 lab=outn}
 T {3.6 k to vdd} 340 905 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 680 860 0 0 {name=R4 w=1e-6 l=33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -102,6 +106,7 @@ C {lab_pin.sym} 1120 880 0 0 {name=l80 lab=outn}
 C {lab_pin.sym} 1120 900 0 0 {name=l81 lab=cmo2}
 C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 1120 940 0 0 {name=l104 lab=cmref}
+C {lab_pin.sym} 1120 960 0 0 {name=l173 lab=enable}
 T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
 T {input shunt} 400 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -159,12 +164,12 @@ C {lab_pin.sym} -20 1900 0 0 {name=l116 lab=vss}
 C {lab_pin.sym} 20 1930 0 1 {name=l117 lab=stb}
 C {lab_pin.sym} 20 1900 0 1 {name=l118 lab=vdd}
 T {weak pull-up, under 1 uA} -40 1945 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1900 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1900 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1870 0 1 {name=l119 lab=stb}
 C {lab_pin.sym} 140 1900 0 0 {name=l120 lab=nb}
 C {lab_pin.sym} 180 1930 0 1 {name=l121 lab=vss}
 C {lab_pin.sym} 180 1900 0 1 {name=l122 lab=vss}
-T {pulls stb low while nb is up} 120 1945 0 0 0.2 0.2 {}
+T {pulls stb low while nb is up, 1 um so that it leaks little with nb at 0 V} 120 1945 0 0 0.2 0.2 {}
 T {pass, no DC current} 600 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1900 0 0 {name=M8 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1870 0 1 {name=l135 lab=cmref}
@@ -185,3 +190,42 @@ C {lab_pin.sym} 660 1870 0 1 {name=l145 lab=icm}
 C {lab_pin.sym} 620 1900 0 0 {name=l146 lab=stb}
 C {lab_pin.sym} 660 1930 0 1 {name=l147 lab=cmref}
 C {lab_pin.sym} 660 1900 0 1 {name=l148 lab=vdd}
+T {power-down} 2400 1700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 1800 0 0 {name=M30 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 1770 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 2420 1800 0 0 {name=l150 lab=disable}
+C {lab_pin.sym} 2460 1830 0 1 {name=l151 lab=gm4top}
+C {lab_pin.sym} 2460 1800 0 1 {name=l152 lab=vdd}
+T {cuts the Gm4 resistors from vdd, carries only their common-mode current, 3 mV at tt} 2400 1845 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 2000 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 1970 0 1 {name=l153 lab=vdd}
+C {lab_pin.sym} 2420 2000 0 0 {name=l154 lab=stb}
+C {lab_pin.sym} 2460 2030 0 1 {name=l155 lab=enable}
+C {lab_pin.sym} 2460 2000 0 1 {name=l156 lab=vdd}
+T {enable for the cells, and a buffer so that the large head gate does not slow stb} 2400 2045 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2000 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 1970 0 1 {name=l157 lab=enable}
+C {lab_pin.sym} 2580 2000 0 0 {name=l158 lab=stb}
+C {lab_pin.sym} 2620 2030 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2620 2000 0 1 {name=l160 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 2200 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 2170 0 1 {name=l161 lab=n1p}
+C {lab_pin.sym} 2420 2200 0 0 {name=l162 lab=disable}
+C {lab_pin.sym} 2460 2230 0 1 {name=l163 lab=vss}
+C {lab_pin.sym} 2460 2200 0 1 {name=l164 lab=vss}
+T {node 1 to ground, so the Gm3 input devices are off} 2400 2245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 2200 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 2170 0 1 {name=l165 lab=n1n}
+C {lab_pin.sym} 2580 2200 0 0 {name=l166 lab=disable}
+C {lab_pin.sym} 2620 2230 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2620 2200 0 1 {name=l168 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 2000 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 1970 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 2740 2000 0 0 {name=l175 lab=enable}
+C {lab_pin.sym} 2780 2030 0 1 {name=l176 lab=disable}
+C {lab_pin.sym} 2780 2000 0 1 {name=l177 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 2000 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 1970 0 1 {name=l178 lab=disable}
+C {lab_pin.sym} 2900 2000 0 0 {name=l179 lab=enable}
+C {lab_pin.sym} 2940 2030 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 2940 2000 0 1 {name=l181 lab=vss}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 140 60 140 {}
-L 4 -60 -20 -60 140 {}
-L 4 60 -20 60 140 {}
+L 4 -60 160 60 160 {}
+L 4 -60 -20 -60 160 {}
+L 4 60 -20 60 160 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -32,5 +32,8 @@ T {nb} -55 94 0 0 0.15 0.15 {}
 B 5 -82.5 117.5 -77.5 122.5 {name=ref dir=in}
 L 4 -80 120 -60 120 {}
 T {ref} -55 114 0 0 0.15 0.15 {}
-T {@symname} -55 145 0 0 0.2 0.2 {}
+B 5 -82.5 137.5 -77.5 142.5 {name=enable dir=in}
+L 4 -80 140 -60 140 {}
+T {enable} -55 134 0 0 0.15 0.15 {}
+T {@symname} -55 165 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

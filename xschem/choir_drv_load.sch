@@ -82,7 +82,7 @@ C {sg13g2_pr/cap_cpara.sym} 1200 120 0 0 {name=CW2 model=cparasitic C=3f spicepr
 C {lab_pin.sym} 1200 90 0 0 {name=l55 lab=vrep}
 C {lab_pin.sym} 1200 150 0 0 {name=l56 lab=vss}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RTOP w=0.5e-6 l=50e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 900 -30 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 900 -30 0 0 {name=l57 lab=divtop}
 C {lab_pin.sym} 900 30 0 0 {name=l58 lab=vcas}
 T {Fed from vdd rather than a mirror, so the input device Vds rises with the supply at fast_hot, where its current is largest} 960 -40 0 0 0.15 0.15 {}
 T {common-mode bleed} 1460 -80 0 0 0.3 0.3 {}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1500 390 0 0 {name=l70 lab=cmg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 480 0 0 {name=MSH l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 450 0 0 {name=l71 lab=cmg}
 C {lab_pin.sym} 1480 480 0 0 {name=l72 lab=nb}
-C {lab_pin.sym} 1520 510 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1520 510 0 0 {name=l73 lab=shfoot}
 C {lab_pin.sym} 1520 480 0 0 {name=l74 lab=vss}
 T {30 uA through the sense resistors, the 0.15 V shift} 1560 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 600 0 0 {name=CCM model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
@@ -124,3 +124,49 @@ C {lab_pin.sym} 880 720 0 0 {name=l80 lab=nb}
 C {lab_pin.sym} 920 750 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 920 720 0 0 {name=l82 lab=vss}
 T {opens the RTOP branch while en is low, since nb is then at vss} 960 680 0 0 0.15 0.15 {}
+T {power-down} 1760 -80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M30 l=50u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1820 30 0 1 {name=l85 lab=sense}
+C {lab_pin.sym} 1820 0 0 1 {name=l86 lab=vdd}
+T {weak pull-up, about 0.2 uA} 1760 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -30 0 1 {name=l87 lab=sense}
+C {lab_pin.sym} 1940 0 0 0 {name=l88 lab=nb}
+C {lab_pin.sym} 1980 30 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1980 0 0 1 {name=l90 lab=vss}
+T {nb mirror, pulls sense low while nb is up} 1920 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 170 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1780 200 0 0 {name=l92 lab=sense}
+C {lab_pin.sym} 1820 230 0 1 {name=l93 lab=on}
+C {lab_pin.sym} 1820 200 0 1 {name=l94 lab=vdd}
+T {buffers for the switch gates} 1760 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 200 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 170 0 1 {name=l95 lab=on}
+C {lab_pin.sym} 1940 200 0 0 {name=l96 lab=sense}
+C {lab_pin.sym} 1980 230 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1980 200 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=M34 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1780 400 0 0 {name=l100 lab=off}
+C {lab_pin.sym} 1820 430 0 1 {name=l101 lab=divtop}
+C {lab_pin.sym} 1820 400 0 1 {name=l102 lab=vdd}
+T {cuts the cascode divider, under 1 % of its resistance} 1760 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1960 400 0 0 {name=M35 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 370 0 1 {name=l103 lab=shfoot}
+C {lab_pin.sym} 1940 400 0 0 {name=l104 lab=on}
+C {lab_pin.sym} 1980 430 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1980 400 0 1 {name=l106 lab=vss}
+T {stacks the off common-mode sink, 14 ohm} 1920 445 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2120 200 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 170 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 2100 200 0 0 {name=l108 lab=on}
+C {lab_pin.sym} 2140 230 0 1 {name=l109 lab=off}
+C {lab_pin.sym} 2140 200 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 200 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 170 0 1 {name=l111 lab=off}
+C {lab_pin.sym} 2260 200 0 0 {name=l112 lab=on}
+C {lab_pin.sym} 2300 230 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 2300 200 0 1 {name=l114 lab=vss}

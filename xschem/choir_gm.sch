@@ -12,6 +12,7 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
+C {ipin.sym} -600 -240 0 0 {name=p9 lab=enable}
 T {input pair} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=outp}
@@ -69,7 +70,7 @@ T {load bias} -60 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l43 lab=vpb}
 C {lab_pin.sym} -20 1300 0 0 {name=l44 lab=nb}
-C {lab_pin.sym} 20 1330 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 20 1330 0 1 {name=l45 lab=vpbfoot}
 C {lab_pin.sym} 20 1300 0 1 {name=l46 lab=vss}
 T {10 uA from nb} -40 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1300 0 0 {name=M10 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -88,3 +89,16 @@ C {lab_pin.sym} 160 1590 0 0 {name=l54 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 1560 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 0 {name=l55 lab=vpb}
 C {lab_pin.sym} 320 1590 0 0 {name=l56 lab=vss}
+T {power-down} 2400 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 230 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2420 260 0 0 {name=l58 lab=enable}
+C {lab_pin.sym} 2460 290 0 1 {name=l59 lab=vpb}
+C {lab_pin.sym} 2460 260 0 1 {name=l60 lab=vdd}
+T {holds the load gates at vdd while disabled} 2400 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=M31 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 230 0 1 {name=l61 lab=vpbfoot}
+C {lab_pin.sym} 2580 260 0 0 {name=l62 lab=enable}
+C {lab_pin.sym} 2620 290 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 2620 260 0 1 {name=l64 lab=vss}
+T {stacks the off reference sink, 14 ohm, so the 10 uA reference moves by 0.3 %} 2560 305 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -60 -20 60 -20 {}
-L 4 -60 160 60 160 {}
-L 4 -60 -20 -60 160 {}
-L 4 60 -20 60 160 {}
+L 4 -60 180 60 180 {}
+L 4 -60 -20 -60 180 {}
+L 4 60 -20 60 180 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
 L 4 -80 0 -60 0 {}
 T {vdd} -55 -6 0 0 0.15 0.15 {}
@@ -35,5 +35,8 @@ T {cmc} -55 114 0 0 0.15 0.15 {}
 B 5 -82.5 137.5 -77.5 142.5 {name=nb dir=in}
 L 4 -80 140 -60 140 {}
 T {nb} -55 134 0 0 0.15 0.15 {}
-T {@symname} -55 165 0 0 0.2 0.2 {}
+B 5 -82.5 157.5 -77.5 162.5 {name=enable dir=in}
+L 4 -80 160 -60 160 {}
+T {enable} -55 154 0 0 0.15 0.15 {}
+T {@symname} -55 185 0 0 0.2 0.2 {}
 T {@name} -55 -40 0 0 0.2 0.2 {}

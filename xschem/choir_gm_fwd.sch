@@ -12,6 +12,7 @@ C {opin.sym} -600 -320 0 0 {name=p5 lab=outp}
 C {opin.sym} -600 -300 0 0 {name=p6 lab=outn}
 C {ipin.sym} -600 -280 0 0 {name=p7 lab=cmc}
 C {ipin.sym} -600 -260 0 0 {name=p8 lab=nb}
+C {ipin.sym} -600 -240 0 0 {name=p9 lab=enable}
 T {input followers} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=ap}
@@ -44,7 +45,7 @@ C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 1 {name=l27 lab=vpb}
 C {lab_pin.sym} 300 520 0 0 {name=l28 lab=nb}
-C {lab_pin.sym} 340 550 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 340 550 0 1 {name=l29 lab=vpbfoot}
 C {lab_pin.sym} 340 520 0 1 {name=l30 lab=vss}
 T {10 uA from nb} 280 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -54,13 +55,13 @@ C {lab_pin.sym} 500 550 0 1 {name=l33 lab=vpb}
 C {lab_pin.sym} 500 520 0 1 {name=l34 lab=vdd}
 T {source feedback and tail sinks} -60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M7 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 20 750 0 1 {name=l35 lab=foldtop}
 C {lab_pin.sym} -20 780 0 0 {name=l36 lab=ap}
 C {lab_pin.sym} 20 810 0 1 {name=l37 lab=sp}
 C {lab_pin.sym} 20 780 0 1 {name=l38 lab=vdd}
 T {180 uA, 3.5 times the resistor's peak current at the two-tone peak} -40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M8 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 750 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 180 750 0 1 {name=l39 lab=foldtop}
 C {lab_pin.sym} 140 780 0 0 {name=l40 lab=an}
 C {lab_pin.sym} 180 810 0 1 {name=l41 lab=sn}
 C {lab_pin.sym} 180 780 0 1 {name=l42 lab=vdd}
@@ -85,13 +86,13 @@ C {lab_pin.sym} 160 1010 0 0 {name=l53 lab=an}
 C {lab_pin.sym} 160 1070 0 0 {name=l54 lab=vdd}
 T {PMOS fold} -60 1190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M11 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 20 1270 0 1 {name=l55 lab=foldtop}
 C {lab_pin.sym} -20 1300 0 0 {name=l56 lab=ap}
 C {lab_pin.sym} 20 1330 0 1 {name=l57 lab=ep}
 C {lab_pin.sym} 20 1300 0 1 {name=l58 lab=vdd}
 T {copy of the feedback current, 180 uA} -40 1345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1300 0 0 {name=M12 l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 1270 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 180 1270 0 1 {name=l59 lab=foldtop}
 C {lab_pin.sym} 140 1300 0 0 {name=l60 lab=an}
 C {lab_pin.sym} 180 1330 0 1 {name=l61 lab=en}
 C {lab_pin.sym} 180 1300 0 1 {name=l62 lab=vdd}
@@ -200,3 +201,32 @@ T {The copy of the common-mode diode current charges vi against a fixed sink, so
 C {sg13g2_pr/cap_cpara.sym} 1120 2340 0 0 {name=C11 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1120 2310 0 0 {name=l127 lab=vi}
 C {lab_pin.sym} 1120 2370 0 0 {name=l128 lab=vss}
+T {power-down} 2400 150 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 260 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 230 0 1 {name=l129 lab=vdd}
+C {lab_pin.sym} 2420 260 0 0 {name=l130 lab=enable}
+C {lab_pin.sym} 2460 290 0 1 {name=l131 lab=vpb}
+C {lab_pin.sym} 2460 260 0 1 {name=l132 lab=vdd}
+T {holds the bias gates at vdd while disabled} 2400 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 260 0 0 {name=M31 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 230 0 1 {name=l133 lab=vpbfoot}
+C {lab_pin.sym} 2580 260 0 0 {name=l134 lab=enable}
+C {lab_pin.sym} 2620 290 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 2620 260 0 1 {name=l136 lab=vss}
+T {stacks the off reference sink, 14 ohm, so the 10 uA reference moves by 0.3 %} 2560 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 460 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 430 0 1 {name=l137 lab=vdd}
+C {lab_pin.sym} 2420 460 0 0 {name=l138 lab=enable}
+C {lab_pin.sym} 2460 490 0 1 {name=l139 lab=off}
+C {lab_pin.sym} 2460 460 0 1 {name=l140 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 460 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 430 0 1 {name=l141 lab=off}
+C {lab_pin.sym} 2580 460 0 0 {name=l142 lab=enable}
+C {lab_pin.sym} 2620 490 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 2620 460 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 660 0 0 {name=M34 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2460 630 0 1 {name=l145 lab=vdd}
+C {lab_pin.sym} 2420 660 0 0 {name=l146 lab=off}
+C {lab_pin.sym} 2460 690 0 1 {name=l147 lab=foldtop}
+C {lab_pin.sym} 2460 660 0 1 {name=l148 lab=vdd}
+T {head switch of the feedback and fold PMOS, 720 uA, their drains have 0.3 V to spare. Pull-ups on ap and an instead leaked 0.27 uA a side through M1 and M9 at fast_hot.} 2400 705 0 0 0.2 0.2 {}
