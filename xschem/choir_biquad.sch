@@ -167,7 +167,7 @@ T {weak pull-up, under 1 uA} -40 1945 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1900 0 0 {name=M4 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1870 0 1 {name=l119 lab=stb}
 C {lab_pin.sym} 140 1900 0 0 {name=l120 lab=nb}
-C {lab_pin.sym} 180 1930 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 180 1930 0 1 {name=l121 lab=stbfoot}
 C {lab_pin.sym} 180 1900 0 1 {name=l122 lab=vss}
 T {pulls stb low while nb is up, 1 um so that it leaks little with nb at 0 V} 120 1945 0 0 0.2 0.2 {}
 T {pass, no DC current} 600 1945 0 0 0.2 0.2 {}
@@ -229,3 +229,9 @@ C {lab_pin.sym} 2940 1970 0 1 {name=l178 lab=disable}
 C {lab_pin.sym} 2900 2000 0 0 {name=l179 lab=enable}
 C {lab_pin.sym} 2940 2030 0 1 {name=l180 lab=vss}
 C {lab_pin.sym} 2940 2000 0 1 {name=l181 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2760 2200 0 0 {name=M37 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 2170 0 1 {name=l182 lab=stbfoot}
+C {lab_pin.sym} 2740 2200 0 0 {name=l183 lab=nb}
+C {lab_pin.sym} 2780 2230 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 2780 2200 0 1 {name=l185 lab=vss}
+T {stacked under M4, so that the pair leaks a third as much with nb at 0 V} 2720 2245 0 0 0.2 0.2 {}

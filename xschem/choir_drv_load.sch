@@ -134,7 +134,7 @@ T {weak pull-up, about 0.2 uA} 1760 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 0 0 0 {name=M31 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 -30 0 1 {name=l87 lab=sense}
 C {lab_pin.sym} 1940 0 0 0 {name=l88 lab=nb}
-C {lab_pin.sym} 1980 30 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 1980 30 0 1 {name=l89 lab=sensefoot}
 C {lab_pin.sym} 1980 0 0 1 {name=l90 lab=vss}
 T {nb mirror, pulls sense low while nb is up} 1920 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -170,3 +170,9 @@ C {lab_pin.sym} 2300 170 0 1 {name=l111 lab=off}
 C {lab_pin.sym} 2260 200 0 0 {name=l112 lab=on}
 C {lab_pin.sym} 2300 230 0 1 {name=l113 lab=vss}
 C {lab_pin.sym} 2300 200 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 0 0 0 {name=M38 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2460 -30 0 1 {name=l115 lab=sensefoot}
+C {lab_pin.sym} 2420 0 0 0 {name=l116 lab=nb}
+C {lab_pin.sym} 2460 30 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 2460 0 0 1 {name=l118 lab=vss}
+T {stacked under the nb mirror, which then leaks a third as much} 2400 45 0 0 0.2 0.2 {}

@@ -51,7 +51,7 @@ T {weak pull-up, about 0.2 uA} 1160 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 0 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 -30 0 1 {name=l23 lab=sense}
 C {lab_pin.sym} 1340 0 0 0 {name=l24 lab=nb}
-C {lab_pin.sym} 1380 30 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1380 30 0 1 {name=l25 lab=sensefoot}
 C {lab_pin.sym} 1380 0 0 1 {name=l26 lab=vss}
 T {nb mirror, about 1.2 uA, pulls sense low while nb is up} 1320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M7 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -81,3 +81,9 @@ C {lab_pin.sym} 1700 170 0 1 {name=l43 lab=off}
 C {lab_pin.sym} 1660 200 0 0 {name=l44 lab=on}
 C {lab_pin.sym} 1700 230 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1700 200 0 1 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1840 0 0 0 {name=M12 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1860 -30 0 1 {name=l47 lab=sensefoot}
+C {lab_pin.sym} 1820 0 0 0 {name=l48 lab=nb}
+C {lab_pin.sym} 1860 30 0 1 {name=l49 lab=vss}
+C {lab_pin.sym} 1860 0 0 1 {name=l50 lab=vss}
+T {stacked under the nb mirror, which then leaks a third as much} 1800 45 0 0 0.2 0.2 {}

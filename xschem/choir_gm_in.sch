@@ -110,7 +110,7 @@ T {2.4 pF} 280 1865 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1820 0 0 {name=M13 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1790 0 1 {name=l67 lab=vpb}
 C {lab_pin.sym} 460 1820 0 0 {name=l68 lab=vi}
-C {lab_pin.sym} 500 1850 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 500 1850 0 1 {name=l69 lab=vpbfoot}
 C {lab_pin.sym} 500 1820 0 1 {name=l70 lab=vss}
 T {2 to 4 uA into the bias diode} 440 1865 0 0 0.2 0.2 {}
 T {The copy of the common-mode diode current charges vi against a fixed sink, so vi integrates the common-mode error and adds current to the bias diode of the fixed loads. The loop settles where the controlled loads carry their nominal share. With the fast loop alone node 1 spread over 60 mV across the crossed corners. The integrator's gain is kept low, so its zero stays well below the node-1 loop's crossing at code 15.} 640 1710 0 0 0.2 0.2 {}
