@@ -9,6 +9,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+PREFIX = "xdut.xanalog."
 LEAVES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
 
@@ -91,10 +92,15 @@ def drawn_current(kind, nets, values, supply):
     return sign * sum(values[field] for field, net in terminals.items() if net == supply)
 
 
+def short(path):
+    """Device path below the analog top: xdut.xanalog.xbiquad_i.x3.xm16 gives xbiquad_i.x3.xm16."""
+    return path[len(PREFIX):] if path.startswith(PREFIX) else path
+
+
 def block(path):
-    """Block of a device path: xdut.xanalog.xbiquad_i.x3.xm16 gives biquad_i.x3."""
-    parts = path.split(".")[2:-1]
-    return ".".join(part[1:] if part.startswith("x") else part for part in parts) or "analog"
+    """Block of a device path: xdut.xanalog.xbiquad_i.x3.xm16 gives biquad_i.3."""
+    parts = short(path).split(".")[:-1]
+    return ".".join(part[1:] if part.startswith("x") else part for part in parts) or "top"
 
 
 def main(arguments=None):
@@ -141,10 +147,10 @@ def main(arguments=None):
             print(f"  {current * 1e6:9.3f}  {name}")
     print("largest currents drawn from the supply, uA:")
     for current, path, kind, width, length in drawn[:args.list]:
-        print(f"  {current * 1e6:9.3f}  {path.split('.', 2)[-1]:28s} {kind} {width * 1e6:g}/{length * 1e6:g}")
+        print(f"  {current * 1e6:9.3f}  {short(path):28s} {kind} {width * 1e6:g}/{length * 1e6:g}")
     print("largest drain currents, uA (w/l in um, nA per um of width):")
     for current, path, kind, width, length in ranked[:args.list]:
-        print(f"  {current * 1e6:9.3f}  {path.split('.', 2)[-1]:28s} {kind} {width * 1e6:g}/{length * 1e6:g}  {current * 1e9 / (width * 1e6):.2f}")
+        print(f"  {current * 1e6:9.3f}  {short(path):28s} {kind} {width * 1e6:g}/{length * 1e6:g}  {current * 1e9 / (width * 1e6):.2f}")
     print(f"supply_devices_ua = {total * 1e6:.6g}")
     print(f"largest_leaker_ua = {ranked[0][0] * 1e6:.6g}")
     return 0

@@ -224,9 +224,9 @@ C {lab_pin.sym} 2620 430 0 1 {name=l141 lab=off}
 C {lab_pin.sym} 2580 460 0 0 {name=l142 lab=enable}
 C {lab_pin.sym} 2620 490 0 1 {name=l143 lab=vss}
 C {lab_pin.sym} 2620 460 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2440 660 0 0 {name=M34 l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2440 660 0 0 {name=M34 l=0.5u w=400u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 630 0 1 {name=l145 lab=vdd}
 C {lab_pin.sym} 2420 660 0 0 {name=l146 lab=off}
 C {lab_pin.sym} 2460 690 0 1 {name=l147 lab=foldtop}
 C {lab_pin.sym} 2460 660 0 1 {name=l148 lab=vdd}
-T {head switch of the feedback and fold PMOS, 720 uA, their drains have 0.3 V to spare. Pull-ups on ap and an instead leaked 0.27 uA a side through M1 and M9 at fast_hot.} 2400 705 0 0 0.2 0.2 {}
+T {head switch of the feedback and fold PMOS, 14 mV at 700 uA, which the M1 drains lose. Pull-ups on ap and an instead leaked 0.27 uA a side through M1 and M9 at fast_hot.} 2400 705 0 0 0.2 0.2 {}
