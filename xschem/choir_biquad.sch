@@ -196,7 +196,7 @@ C {lab_pin.sym} 2460 1770 0 1 {name=l149 lab=vdd}
 C {lab_pin.sym} 2420 1800 0 0 {name=l150 lab=disable}
 C {lab_pin.sym} 2460 1830 0 1 {name=l151 lab=gm4top}
 C {lab_pin.sym} 2460 1800 0 1 {name=l152 lab=vdd}
-T {cuts the Gm4 resistors from vdd, carries only their common-mode current, 16 mV at tt} 2400 1845 0 0 0.2 0.2 {}
+T {cuts the Gm4 resistors from vdd, carries only their common-mode current, 17 mV at 270 uA} 2400 1845 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2440 2000 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2460 1970 0 1 {name=l153 lab=vdd}
 C {lab_pin.sym} 2420 2000 0 0 {name=l154 lab=stb}

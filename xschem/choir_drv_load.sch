@@ -153,13 +153,13 @@ C {lab_pin.sym} 1820 370 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1780 400 0 0 {name=l100 lab=off}
 C {lab_pin.sym} 1820 430 0 1 {name=l101 lab=divtop}
 C {lab_pin.sym} 1820 400 0 1 {name=l102 lab=vdd}
-T {cuts the cascode divider, under 1 % of its resistance} 1760 445 0 0 0.2 0.2 {}
+T {cuts the cascode divider, 2 mV at 12 uA, so vcas falls by 1.4 mV} 1760 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 400 0 0 {name=M35 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 370 0 1 {name=l103 lab=shfoot}
 C {lab_pin.sym} 1940 400 0 0 {name=l104 lab=on}
 C {lab_pin.sym} 1980 430 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1980 400 0 1 {name=l106 lab=vss}
-T {stacks the off common-mode sink, 14 ohm} 1920 445 0 0 0.2 0.2 {}
+T {stacks the off common-mode sink, 0.7 mV at 43 uA} 1920 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2120 200 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2140 170 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 2100 200 0 0 {name=l108 lab=on}

@@ -53,13 +53,13 @@ C {lab_pin.sym} 1380 -30 0 1 {name=l23 lab=sense}
 C {lab_pin.sym} 1340 0 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 1380 30 0 1 {name=l25 lab=sensefoot}
 C {lab_pin.sym} 1380 0 0 1 {name=l26 lab=vss}
-T {nb mirror, about 1.2 uA, pulls sense low while nb is up} 1320 45 0 0 0.2 0.2 {}
+T {nb mirror, about 0.6 uA with M12, pulls sense low while nb is up} 1320 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=M7 l=0.5u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1180 200 0 0 {name=l28 lab=off}
 C {lab_pin.sym} 1220 230 0 1 {name=l29 lab=head}
 C {lab_pin.sym} 1220 200 0 1 {name=l30 lab=vdd}
-T {follower head switch, 480 uA, the drains have 0.7 V to spare} 1160 245 0 0 0.2 0.2 {}
+T {head switch, 59 mV at 490 uA, where the follower drains have 0.6 V to spare} 1160 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -30 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 1500 0 0 0 {name=l32 lab=sense}
