@@ -8,6 +8,9 @@ vtrim trim 0 0
 
 * 12 MHz divides both 432 and 864 MHz, so one 83.3 ns period is common to every tone
 .param f1=12e6
+* The default reltol moved the carrier by 0.011 dB against 1e-4 (slow_cold, 864 MHz) and runs 1.8
+* times faster. The products far below the carrier move by up to 4 dB, so only the carrier is read.
+.option reltol=1e-3
 .save v(rfp) v(rfn)
 
 .control

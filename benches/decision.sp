@@ -69,6 +69,8 @@ xdet vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hol
 xcmp vdd 0 outa outb cmp_clk cmp_swap cmp_out choir_comparator
 ccmp cmp_out 0 5f
 
+* The default reltol moved the held differences by under 0.03 mV against 1e-4 and no decision (tt)
+.option reltol=1e-3
 .save v(outa) v(outb) v(cmp_out) v(hold_b) v(vdd)
 
 * A 40 ps step limit in place of 10 ps moved no held value by more than 0.01 mV and no decision

@@ -7,6 +7,8 @@ Choir supply current in transmit and in trim
 ven en 0 {vdd}
 vtrim trim 0 pwl(0 0 20n 0 20.1n {vdd})
 
+* The default reltol moved both currents by under 0.005 mA against 1e-4 (tt) and runs twice as fast
+.option reltol=1e-3
 .save i(vdd) v(xdut.den)
 
 .control

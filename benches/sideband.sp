@@ -9,6 +9,8 @@ vtrim trim 0 0
 * Flip the Q sign, so the tone must move to fLO - fBB. A 20 MHz tone divides 600 MHz and needs
 * only a 50 ns period, which is enough for a sign check.
 .param qsign=1 f1=20e6
+* The default reltol moved the image of a tx run by 0.02 dB against 1e-4 (tt) at 1.8 times the speed
+.option reltol=1e-3
 .save v(rfp) v(rfn)
 
 .control

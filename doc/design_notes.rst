@@ -380,5 +380,15 @@ CI over its time
    10 CPU minutes, ``sideband``, tt), in place of a 200 ns ``tx`` run of 16 to 26 CPU minutes. The
    ``idd`` run averages over 30 ns of transmit and 20 ns of trim, 135 ns in place of 160 ns, which
    moved the transmit current by 0.006 mA and the trim current by 0.10 mA, which stays 0.7 mA under
-   the transmit one (``idd``, tt). The ``decision`` bench runs each axis as a run of its own, the second case still
-   starting from the held state of the first, so its six runs of 1.1 us fill the end of a CI run.
+   the transmit one (``idd``, tt). The ``decision`` bench runs each axis as a run of its own, the
+   second case still starting from the held state of the first, so its six runs of 1.1 us fill the
+   end of a CI run.
+
+   The relative tolerance had been 1e-4 for every run. At the default 1e-3 a ``tx`` run at tt took
+   2.7 in place of 4.9 CPU s a simulated ns, and its carrier and image moved by 0.016 and 0.02 dB,
+   but HRR3 moved by 0.18 dB and HRR5 by 0.68 dB. The products far below the carrier need the tighter
+   tolerance, so ``tx`` and ``im3`` keep 1e-4. The runs that read a carrier, a current or a held
+   voltage take 1e-3, each after a paired run: ``band`` (the carrier at 864 MHz moved by 0.011 dB at
+   slow_cold, at 1.8 times the speed), ``idd`` (under 0.005 mA at tt), ``sideband`` and
+   ``decision`` (held differences within 0.03 mV and the same decisions at tt, at about twice the
+   speed).
