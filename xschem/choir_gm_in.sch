@@ -24,31 +24,31 @@ C {lab_pin.sym} 180 230 0 1 {name=l13 lab=outn}
 C {lab_pin.sym} 140 260 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 180 290 0 1 {name=l15 lab=sn}
 C {lab_pin.sym} 180 260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=41e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
-T {10.8 k, I R 1.7 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
+T {9.5 k, I R 1.5 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
 T {The 1 k shunt across the biquad input halves the swing at these gates, so Gm1 is twice Gm2 for about 0 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=2u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
 T {160 uA, 16 x the nb unit} -40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=2u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
 C {lab_pin.sym} 180 550 0 1 {name=l25 lab=vss}
 C {lab_pin.sym} 180 520 0 1 {name=l26 lab=vss}
 T {fixed loads} -60 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M5 l=1u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
 T {125 uA, 8.75 x the bias diode} -40 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=140u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
 C {lab_pin.sym} 180 810 0 1 {name=l33 lab=outn}
