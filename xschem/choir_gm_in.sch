@@ -35,7 +35,7 @@ C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
 C {lab_pin.sym} -20 520 0 0 {name=l20 lab=nb}
 C {lab_pin.sym} 20 550 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l22 lab=vss}
-T {160 uA, 16 x the nb unit} -40 565 0 0 0.2 0.2 {}
+T {155 uA, l = 2 um for half the mismatch current of l = 1 um} -40 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=M4 l=2u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 490 0 1 {name=l23 lab=sn}
 C {lab_pin.sym} 140 520 0 0 {name=l24 lab=nb}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 20 750 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l28 lab=vpb}
 C {lab_pin.sym} 20 810 0 1 {name=l29 lab=outp}
 C {lab_pin.sym} 20 780 0 1 {name=l30 lab=vdd}
-T {125 uA, 8.75 x the bias diode} -40 825 0 0 0.2 0.2 {}
+T {125 uA, 8.1 x the bias diode} -40 825 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=M6 l=1u w=130u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 750 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l32 lab=vpb}
