@@ -116,12 +116,12 @@ C {lab_pin.sym} 1220 330 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 1180 360 0 0 {name=l78 lab=en}
 C {lab_pin.sym} 1220 390 0 0 {name=l79 lab=pgate}
 C {lab_pin.sym} 1220 360 0 0 {name=l80 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPGD l=1u w=52u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MPGD l=1u w=76u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 450 0 0 {name=l81 lab=vdd}
 C {lab_pin.sym} 1180 480 0 0 {name=l82 lab=pgate}
 C {lab_pin.sym} 1220 510 0 0 {name=l83 lab=vgdrv}
 C {lab_pin.sym} 1220 480 0 0 {name=l84 lab=vdd}
-T {fixed part, 65 uA} 1260 440 0 0 0.15 0.15 {}
+T {fixed part, 95 uA} 1260 440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 720 0 0 {name=MGDIN l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 690 0 0 {name=l89 lab=vgdrv}
 C {lab_pin.sym} 1180 720 0 0 {name=l90 lab=vgdrv}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 2100 690 0 0 {name=l139 lab=pgate}
 C {lab_pin.sym} 2100 750 0 0 {name=l140 lab=vss}
 T {estimated wire loads} 2100 2500 0 0 0.2 0.2 {}
 T {constant-gm core} 1460 -80 0 0 0.3 0.3 {}
-T {Units run on the sum of the fixed part and this constant-gm part. The sum follows the zero of the input pair third-order term over process and temperature, which neither part does alone.} 1540 -40 0 0 0.2 0.2 {}
+T {Units run on the sum of the fixed part and this constant-gm part. The constant-gm part falls with the rppd corner, while the gain is set mostly by the external 100 ohm, so the fixed part carries two thirds of the current to hold the carrier at slow_cold.} 1540 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MGMA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l149 lab=gma}
 C {lab_pin.sym} 1480 0 0 0 {name=l150 lab=gma}
@@ -193,12 +193,12 @@ C {lab_pin.sym} 1520 450 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 1480 480 0 0 {name=l164 lab=pgm}
 C {lab_pin.sym} 1520 510 0 0 {name=l165 lab=pgm}
 C {lab_pin.sym} 1520 480 0 0 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPGM l=0.5u w=11.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=MPGM l=0.5u w=7u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 1480 600 0 0 {name=l168 lab=pgm}
 C {lab_pin.sym} 1520 630 0 0 {name=l169 lab=vgdrv}
 C {lab_pin.sym} 1520 600 0 0 {name=l170 lab=vdd}
-T {constant-gm part, 80 uA at tt} 1560 560 0 0 0.15 0.15 {}
+T {constant-gm part, 50 uA at tt} 1560 560 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 720 0 0 {name=MSTART l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 690 0 0 {name=l171 lab=pgm}
 C {lab_pin.sym} 1480 720 0 0 {name=l172 lab=nbref}

@@ -104,10 +104,10 @@ C {lab_pin.sym} 1120 920 0 0 {name=l82 lab=nb}
 C {lab_pin.sym} 1120 940 0 0 {name=l104 lab=cmref}
 T {node 2 common mode} 1120 760 0 0 0.2 0.2 {}
 T {input shunt} 400 1270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 440 1380 0 0 {name=R3 w=1e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 1350 0 0 {name=l99 lab=inp}
 C {lab_pin.sym} 440 1410 0 0 {name=l100 lab=icm}
-T {2 x 0.5 k, halves the swing of the 500 ohm sources at the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
+T {2 x 0.85 k, passes 0.63 of the swing of the 500 ohm sources to the Gm1 gates} 420 1425 0 0 0.2 0.2 {}
 T {node 1 trim} -60 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1380 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1350 0 0 {name=l83 lab=n1p}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 640 1670 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 800 1640 0 0 {name=C8 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 800 1610 0 0 {name=l97 lab=cml2}
 C {lab_pin.sym} 800 1670 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 1380 0 0 {name=R5 w=1e-6 l=1.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 1380 0 0 {name=R5 w=1e-6 l=3.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 1350 0 0 {name=l105 lab=icm}
 C {lab_pin.sym} 600 1410 0 0 {name=l106 lab=inn}
 T {The midpoint icm is the input common mode, which the DAC holds at 0.70 V. Both common-mode loops take it as their reference.} 720 1290 0 0 0.2 0.2 {}

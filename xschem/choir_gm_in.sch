@@ -28,7 +28,7 @@ C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R1 w=1e-6 l=36e-6 model=rppd body=vss s
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 320 290 0 0 {name=l18 lab=sn}
 T {9.5 k, I R 1.5 V against 0.08 V a tone} 280 305 0 0 0.2 0.2 {}
-T {The 1 k shunt across the biquad input halves the swing at these gates, so Gm1 is twice Gm2 for about 0 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
+T {The 1.7 k shunt across the biquad input passes 0.63 of the source swing to these gates. Gm1 is about twice Gm2, so the biquad gains about 1 dB and its sinks keep their headroom at slow_cold.} 340 330 0 0 0.2 0.2 {}
 T {tail sinks} -60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M3 l=2u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l19 lab=sp}
