@@ -57,8 +57,8 @@ Biquad past its linear range
    constant current in a local loop, so its source copies its gate and the whole degeneration
    current is folded through NMOS mirrors into the output, and no device of the cell sees the output
    swing. Gm4 is rppd (3.6 kohm to vdd a side and 8.8 kohm across), which is exactly linear and
-   carries half of Gm3's DC. A 1 kohm rppd across the input halves the swing at the Gm1 gates, and
-   node 1 now swings 8.7 dB below the output. The loads of Gm1 and Gm2 are five-eighths fixed and
+   carries half of Gm3's DC. A 1 kohm rppd across the input halved the swing at the Gm1 gates
+   (widened later for the carrier at slow_cold), and node 1 now swings 8.7 dB below the output. The loads of Gm1 and Gm2 are five-eighths fixed and
    three-eighths under common-mode control, which keeps the common-mode loops at 53 deg or more.
    Each attempt, as ``biquad_im3`` at tt, slow_cold and fast_hot (schematic):
 
@@ -78,7 +78,7 @@ Biquad past its linear range
       * - Faster Gm3 loop
         - -63.5, -60.3, -58.0
 
-   The DC gain is now -0.87 dB at tt (-0.75 dB at slow_cold, -1.22 dB at fast_hot), 2.4 dB lower
+   The DC gain was then -0.87 dB at tt (-0.75 dB at slow_cold, -1.22 dB at fast_hot), 2.4 dB lower
    than the first cut, so the stages after it swing less. Q is 0.707 at tt, 0.655 at slow_cold and
    0.785 at fast_hot at code 0 (``biquad_ac``). The two biquads draw 3.3 mA. The remaining
    distortion was on the output node, where the products were 7 to 10 dB above those of node 1, and
@@ -122,15 +122,23 @@ Q over the capacitor corners
 Baseband offset from the Gm1 tails
    A mismatch current of the Gm1 tails reaches the output divided by Gm2 (0.11 mS), so twice the
    tail current raised the untrimmed offset at the networks to 11 to 12 mV sigma, and one seed of
-   20 reads 35.3 mV at slow_cold against the trim DAC's 35 mV (``mm_offset``, schematic). Tails at
-   l = 2 um halve their mismatch current, but that change has not run on the whole IP yet, and the
-   row stays open.
+   20 reads 35.3 mV at slow_cold against the trim DAC's 35 mV (``mm_offset``, schematic). The tails
+   are now 90 um / 2 um, which halves their mismatch current, and the worst seed read 28 mV at
+   slow_cold (``mm_offset``, biquad alone before the input shunt below). They hold the least drain
+   headroom of the whole IP at slow_cold, 98.5 mV (``op``, schematic).
 
 Output node capacitance
    The output node carries 2.2 to 2.9 pF a side of its own (followers, fold devices, common-mode
    sense), and C2 = Q·Gm4/w0 then sets Gm4 near 0.5 mS. Gm and capacitors could not be lowered
    together on that node. Node 1 and the output now carry the same capacitance, each with one cap
    bank, and a fixed 2.9 pF on node 1 matches the output node's own capacitance.
+
+Biquad two-tone bench after the input shunt
+   ``biquad_im3`` drives a fixed 0.165 V a tone. With the wider input shunt of the next section the
+   biquad's output is 1.9 dB higher, and the bench read -60.9 dBc at fast_hot, against -66.0 dBc
+   before. At the previous output level (0.1334 V a tone in, ``--at tone=0.1334``) it reads
+   -65.9 dBc (schematic). In the whole IP the two-tone row sets the output level, so the lower
+   input is the one that counts.
 
 Harmonic-rejection path
 -----------------------
@@ -217,6 +225,54 @@ Bias replica cascode in triode
    replica is now a diode-connected copy of the unit's input device, and both cascodes are gone. The
    least Vds - Vdsat of the whole IP is 122 mV at tt, 111 mV at slow_cold and 84 mV at fast_hot
    (``op``, schematic with the extracted array).
+
+Carrier short at slow_cold
+   The whole IP read -13.26 dBm at slow_cold against the -12 dBm of carrier_full_scale (-11.90 at tt,
+   -11.17 at fast_hot, ``tx``), and -15.46 dBm at 864 MHz (``band``). A bench of the RF path that
+   prints the gain of each stage (``rf_stages``) put the loss in the driver:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage, dB (``rf_stages``, ``biquad_ac``, schematic)
+        - tt
+        - slow_cold
+        - fast_hot
+      * - biquad, DC
+        - -0.73
+        - -0.64
+        - -1.03
+      * - follower
+        - -2.46
+        - -2.27
+        - -2.69
+      * - network, upper sideband against baseband
+        - -7.86
+        - -8.19
+        - -7.62
+      * - coupling
+        - -0.53
+        - -0.48
+        - -0.60
+      * - driver, gate to rfp - rfn
+        - +3.25
+        - +1.96
+        - +4.24
+      * - RF path carrier, dBm
+        - -11.12
+        - -12.49
+        - -10.20
+
+   The constant-gm share of the driver bias holds gm against rppd, which is 10 % high at wcs, but
+   the external 100 ohm sets most of the load, so the unit current fell to 0.74 of tt with no rise
+   in load to match. The fixed mirror now carries 95 uA and the constant-gm part 50 uA at tt (65 and
+   80 uA before), which gained 0.41 dB at slow_cold and cost 0.16 dB at fast_hot (``rf_stages``).
+   The biquad's input shunt is now two 0.85 kohm halves, which pass 0.63 of the source swing to Gm1
+   in place of 0.51, and the biquad gains +1.13, +1.29 and +0.85 dB at tt, slow_cold and fast_hot
+   (``biquad_ac``). The two-tone row fixes the output level, so the shunt leaves the swing of every
+   later stage unchanged there. The carrier reads -9.93, -10.97 and -9.47 dBm (``tx``) and
+   -13.13 dBm at 864 MHz at slow_cold (``band``), IM3 -51.2 dBc at slow_cold (``im3``), and the
+   supply 18.54 mA at the fast process (``idd``), on the schematic with the extracted array.
 
 What sets HRR3
    HRR3 reads 53.6 dB on ``rf_path`` at tt. One change a run, on the RF path alone: switches of
@@ -305,6 +361,66 @@ Swapped compare lost to charge sharing
    tt), against 1 pF of hold capacitance, and the larger pair took more than the hold capacitor, so
    the swapped difference kept its sign. The hold capacitors are now 4 pF, and with the 96 um pair the
    decisions are all right at tt, with 13.2 to 13.8 mV held (``decision``, schematic).
+
+Power-down
+----------
+
+Standby leakage at fast_hot
+   With en low the IP drew 45.5 uA at fast_hot (``standby``). A bench that sums each device's
+   current with en low (``standby_leak``) found 7.9 uA a biquad through the Gm4 resistors into the
+   Gm3 fold, 2.7 uA a follower pair through its sinks, 3.1 uA in each Gm3 and 2.0 uA in the driver
+   load. Long-channel lv NMOS leak 15 to 26 nA/um at 85 C with their gates at 0 V, more than
+   short ones, and PMOS mirrors copy the leakage of their reference sinks. The power-down now uses
+   PMOS head switches at l = 0.5 um where the current is common mode or the headroom is spare,
+   short-channel footers under the references that turn off, pull-ups on the PMOS bias nets and
+   node 1 pulled to ground. Each attempt, as ``standby`` at fast_hot (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - uA
+      * - No power switch
+        - 45.5
+      * - First cut of heads, footers and pull-ups
+        - 3.74
+      * - Head switch on the Gm3 feedback and fold in place of pull-ups on its loop nodes
+        - 2.57
+      * - Detector footers on den, buffered head gates
+        - 1.88
+      * - Stacked nb detectors, the Gm1 trim device through its footer
+        - 1.68
+      * - Wider fold, Gm4 and detector heads, for headroom and detector gain
+        - 1.93
+
+   The standby current is 0.054 uA at tt and 0.013 uA at slow_cold, and 0.12, 1.74 and 1.92 uA at
+   the crossings slow_hot_low, fast_hot_low and fast_wcs. At ff and 85 C an lv PMOS at l = 0.5 um
+   leaks 0.25 nA/um and an lv NMOS 23 to 26 nA/um, and what must stay sums to about 1.9 uA: the
+   driver stacks that hold rfp and rfn at vdd through the loads (0.34 uA), about 1,000 um of l = 1 um
+   PMOS load a biquad, the head switches sized for transmit, the detector's gate drivers and the
+   bias. The 1 uA row stays open. An hv power switch leaks about 20 times less.
+
+   The op headroom, the start-up times and the transmit moved little: 122.6, 113.6 and 85.0 mV
+   (``op``), start-up within 1,536 ns (``startup_rails``, slow_cold, 200 ns slower than before), and
+   -11.93 dBm, 55.33 dB and 73.12 dB of carrier, HRR3 and HRR5 at tt (``tx``), all before the
+   carrier change of the previous section.
+
+Comparator latch at its metastable point
+   The ``standby`` operating point found the comparator's SR latch at its metastable point, drawing
+   113 uA at fast_hot. The bench now reads the supply after a 3 ns transient, in which the latch
+   falls to one side.
+
+Pull-ups on the Gm3 loop nodes
+   Pull-ups that held the Gm3 loop nodes off leaked 0.27 uA a side through the input and mirror
+   devices, and without them the operating point did not converge. A head switch on the fold
+   replaced them.
+
+Footers under the output common-mode sink and the detector
+   A 4 um footer under the sink of the driver's common-mode loop moved rfp by 13 mV at tt (``op``),
+   and narrow detector footers cost 0.3 to 0.4 dB of detector gain (``det_gain``). The footers are
+   40 um and 80 um wide, and the detector gain is within 0.05 dB of its value before. A Gm3 fold head
+   of 200 um took 27 mV of headroom from the fold input device at slow_cold; at 400 um the whole IP
+   keeps 113.6 mV (``op``).
 
 Simulation
 ----------
