@@ -73,12 +73,12 @@ C {sg13g2_pr/cap_cpara.sym} 1040 400 0 0 {name=CW_cswap_b model=cparasitic C=2f 
 C {lab_pin.sym} 1040 370 0 0 {name=l45 lab=cswap_b}
 C {lab_pin.sym} 1040 430 0 0 {name=l46 lab=vss}
 T {StrongARM latch, precharged while clk is low} -60 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCLK l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MCLK l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l47 lab=tail}
 C {lab_pin.sym} -20 800 0 0 {name=l48 lab=clk}
 C {lab_pin.sym} 20 830 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 20 800 0 1 {name=l50 lab=vss}
-T {slow common-mode fall, long integration} -40 850 0 0 0.2 0.2 {}
+T {about 7 uA: the pair integrates near weak inversion, for gain ahead of the latch} -40 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=MIN_P l=0.5u w=96u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l51 lab=xa}
 C {lab_pin.sym} 240 800 0 0 {name=l52 lab=ip}
