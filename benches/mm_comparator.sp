@@ -1,10 +1,35 @@
-Choir comparator input offset, for mismatch
+Choir comparator input offset at the detector's output level, for mismatch
+
 vdd vdd 0 {vdd}
 
-* Held samples at the detector's output level, through the hold capacitors' source
-.param detcm=0.79
-vinp srcp 0 {detcm}
-vinn srcn 0 {detcm}
+* Detector in trim mode, both holds tracking, with its own mismatch draw
+vddref vddref 0 {vdd}
+iref vddref nbx 10u
+xmb nbx nbx 0 0 sg13_lv_nmos w=4u l=1u ng=1
+vcm cm 0 0.86
+rsp cm rfp 50
+rsn cm rfn 50
+cload rfp rfn 1p
+vhi hi 0 {vdd}
+r0 hi lo0 50
+r45 hi lo45 50
+r90 hi lo90 50
+r135 hi lo135 50
+r180 0 lo180 50
+r225 0 lo225 50
+r270 0 lo270 50
+r315 0 lo315 50
+vden den 0 {vdd}
+vselq selq 0 0
+vdetswap swap 0 0
+vha hold_a 0 0
+vhb hold_b 0 0
+xdet vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hold_a hold_b nbx outa outb
++ choir_detector
+
+* Held samples at that level, through the hold capacitors' source
+vinp srcp 0 0.7
+vinn srcn 0 0.7
 rinp srcp inp 1k
 rinn srcn inn 1k
 chp inp 0 1p
@@ -19,16 +44,16 @@ cout out 0 5f
 .control
 op
 let half = v(vdd) / 2
-let level = v(srcp)
+let level = (v(outa) + v(outb)) / 2
 set middle = $&half
 set detlevel = $&level
 
 * Halve the window on the input difference, one compare a step; results in the constant plot
 setplot const
-let low = -0.03
-let high = 0.03
+let low = -0.1
+let high = 0.1
 let step = 0
-while step < 12
+while step < 14
   let trial = (low + high) / 2
   let plus = $detlevel + trial / 2
   let minus = $detlevel - trial / 2
@@ -45,9 +70,16 @@ while step < 12
   let step = step + 1
 end
 
+* A result at the edge of the window is no measure, so it prints no offset
 let comparator_offset_mv = 1000 * (low + high) / 2
 let resolution_mv = 1000 * (high - low)
-print comparator_offset_mv resolution_mv
+let input_cm_v = $detlevel
+print resolution_mv input_cm_v
+if abs(comparator_offset_mv) < 99
+  print comparator_offset_mv
+else
+  echo "the offset reached the edge of the search window"
+end
 rusage time
 .endc
 .end
