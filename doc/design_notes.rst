@@ -349,9 +349,28 @@ Comparator offset
    set by the latch, referred to the input through the pair's gm. A pair of 288 um / 0.5 um with the
    latch NMOS at 8 um / 0.5 um read 2.3, 1.8 and 2.7 mV sigma at tt, slow_cold and fast_hot, 7.9 mV
    at 3 sigma at the worst corner, but failed the decision run (next entry). The pair is now
-   96 um / 0.5 um, the first cut's gate area, with the smaller latch, and reads 3.6, 2.3 and
-   4.4 mV sigma at tt, slow_cold and fast_hot, 12.8 mV at 3 sigma at fast_hot (``mm_comparator``,
-   schematic). That row stays open.
+   96 um / 0.5 um, the first cut's gate area, with the smaller latch, and read 3.6, 2.3 and
+   4.4 mV sigma at tt, slow_cold and fast_hot, 12.8 mV at 3 sigma at fast_hot (``mm_comparator``
+   with its inputs at 0.79 V, schematic).
+
+   The clocked tail was 4 um / 0.13 um, which put the pair in strong inversion and left little gain
+   ahead of the latch. At 0.5 um / 2 um (about 7 uA) the pair integrates near weak inversion, and
+   with the inputs at 0.79 V the offset fell to 1.42, 1.42 and 1.28 mV sigma at tt, slow_cold and
+   fast_hot with the same gate area, so the charge shared at the swap stays as it was. A
+   1 um / 0.5 um tail gave 3.1 mV sigma at tt, and a 0.3 um / 5 um tail did not resolve within
+   28 ns at slow_cold. The comparator now decides a 0.1 mV input in 8.4, 11.5 and 8.7 ns, within
+   the 50 ns of a compare (20 seeds a corner, schematic).
+
+Comparator input level
+   The offset bench held the comparator's inputs at 0.79 V, but the detector's outputs sit at
+   0.74 V at tt and 0.64 V at slow_cold, and with the detector's own mismatch they spread from 0.58
+   to 0.73 V at slow_cold, since their level is the supply less the stage-2 load drop. At 0.64 V
+   the offset is 2.95 mV sigma at slow_cold (7.7 mV with the old tail), and at 0.58 V about 15 mV
+   sigma with either tail, because the NMOS pair barely conducts. ``mm_comparator`` now takes the
+   input level from a detector of its own in trim mode, with its own mismatch draw, and searches a
+   window of +-100 mV. It read 11.8 mV sigma, 35 mV at 3 sigma, at slow_cold (20 seeds,
+   schematic), so the comparator_offset row stays open. A detector output level raised well above
+   0.6 V at slow_cold, or a comparator with a PMOS input pair, would close it.
 
 Swapped compare lost to charge sharing
    With the 288 um pair, four of four decisions came out wrong at tt and fast_hot (``decision``):
@@ -360,7 +379,10 @@ Swapped compare lost to charge sharing
    capacitor. The comparator's input takes 0.13 pF precharging and 0.59 pF comparing (96 um pair,
    tt), against 1 pF of hold capacitance, and the larger pair took more than the hold capacitor, so
    the swapped difference kept its sign. The hold capacitors are now 4 pF, and with the 96 um pair the
-   decisions are all right at tt, with 13.2 to 13.8 mV held (``decision``, schematic).
+   decisions are all right at tt, with 13.2 to 13.8 mV held (``decision``, schematic). Note that
+   ``choir_trim`` raises ``cmp_swap`` on the edge that lowers ``cmp_clk``, so the swap meets the pair
+   with its full channel charge. A swap held back until the precharge has ended may let a larger
+   pair work; it has not been tried.
 
 Power-down
 ----------
