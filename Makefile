@@ -52,6 +52,8 @@ mc: all
 	@mkdir -p runs
 	@echo "# Written by make mc: tx at tt over five fixed mismatch seeds (signoff sim --samples 5)" >runs/mc.txt
 	signoff sim signoff/choir.toml tx --corner tt --samples 5 >>runs/mc.txt 2>&1; echo "exit status $$?" >>runs/mc.txt
+	@echo "# Each seed's figures, from its run folder" >>runs/mc.txt
+	@for run in build/signoff/choir.sim.tx/spec/tx/tt_sample_*; do echo "$${run##*/}: $$(grep ' = ' $$run/post.log | tr -s ' \n' ' ')" >>runs/mc.txt; done
 	@cat runs/mc.txt
 
 # Every check of every configuration
