@@ -35,8 +35,8 @@ rinn srcn inn 1k
 chp inp 0 1p
 chn inn 0 1p
 
-* One compare: clock high from 10 to 40 ns, inputs in direct order
-vclk clk 0 pwl(0 0 10n 0 10.1n {vdd} 40n {vdd} 40.1n 0)
+* One compare: clock high from 2 ns, read 28 ns later, inputs in direct order
+vclk clk 0 pwl(0 0 2n 0 2.1n {vdd} 40n {vdd} 40.1n 0)
 vswap cswap 0 0
 xcmp vdd 0 inp inn clk cswap out choir_comparator
 cout out 0 5f
@@ -53,13 +53,13 @@ setplot const
 let low = -0.1
 let high = 0.1
 let step = 0
-while step < 14
+while step < 11
   let trial = (low + high) / 2
   let plus = $detlevel + trial / 2
   let minus = $detlevel - trial / 2
   alter vinp dc = $&plus
   alter vinn dc = $&minus
-  tran 20p 38n
+  tran 50p 30n
   if v(out)[length(v(out)) - 1] > $middle
     setplot const
     let high = trial

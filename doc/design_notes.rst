@@ -530,3 +530,11 @@ CI over its time
    slow_cold, at 1.8 times the speed), ``idd`` (under 0.005 mA at tt), ``sideband`` and
    ``decision`` (held differences within 0.03 mV and the same decisions at tt, at about twice the
    speed).
+
+   With these changes the CI check run took 61 minutes and 451 CPU minutes (longest run
+   34.5 CPU minutes). ``mm_comparator`` took 110 CPU minutes of it, because it now simulates the
+   detector that sets the comparator's input level in every step of its search, about 2 CPU minutes
+   a seed. Its search now ends at 0.1 mV (11 steps of a +-100 mV window) and each step runs 30 ns
+   with a 50 ps step limit, 28 ns after the clock as before. That takes 0.8 CPU minutes a seed, and
+   every seed's offset stays within 0.06 mV of the earlier run at each corner (``mm_comparator``,
+   20 seeds a corner, schematic).

@@ -26,51 +26,55 @@ feedthrough under a synthesisable sequencer.
 
 The figures below come from schematic simulations of the whole IP at transistor level, with the
 driver array as its drawn layout's capacitance-only extraction and every other block with junction
-areas from the kit's models and estimated wire loads. Most come from one `signoff run
-signoff/choir.toml` in a fresh clone (the CI check run). The rows marked * come from `signoff sim` of
-their bench at each corner after a change to the common-mode reference switch of the biquad that
-followed that clone. No figure here comes from the model, which is not built yet.
+areas from the kit's models and estimated wire loads. They come from one `.ci/run` in a fresh clone
+(the CI check run, `signoff run signoff/choir.toml`). No figure here comes from the model, which is
+not built yet.
 
 | Row | Bench | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_tt, function: carrier at fLO+fBB, dBm | tx | >= -15 | -11.90 | -13.26 | -11.17 |
-| carrier_full_scale, dBm | tx | >= -12.0 | -11.90 | -13.26 (missed) | -11.17 |
-| hrr3, dB | tx | >= 45 | 55.3 | 56.0 | 54.6 |
-| hrr5, dB | tx | >= 45 | 73.2 | 74.0 | 70.9 |
-| hrr3_stretch, dB | tx | >= 55 (stretch) | 55.3 | 56.0 | 54.6 |
-| fundamental_band at 432 MHz, dBm | band | >= -15 | -10.93 | -12.26 | -10.24 |
-| fundamental_band at 864 MHz, dBm | band | >= -15 | -13.92 | -15.46 (missed) | -13.03 |
-| im3, dBc | im3 | <= -45 | -58.1 | -51.9 | -57.1 |
-| im3_level (both tones), dBm | im3 | -18.5 to -17.5 | -17.96, -18.14 | -17.96, -18.21 | -17.96, -18.08 |
-| supply_current (1.2 V, 27 C), mA | idd | <= 20 | 16.6 | 14.8 | 18.7 |
-| stability (least phase margin), deg * | stability | >= 45 | 62.6 | 58.6 | 60.7 |
-| startup, ns * | startup | <= 2000 | 1349 | 1310 | 1394 |
-| startup_rails, ns * | startup_rails | <= 2000 | 1239 | 1340 | 1209 |
-| sideband_sense (Q sign flipped), dB | tx | >= 20 | +41.9 | | |
-| dc_headroom, V * | op | >= 0 | 0.122 | 0.116 | 0.084 |
-| standby_current (en low), uA * | standby | <= 1 | 1.42 (missed) | 0.10 | 45.5 (missed) |
-| detector_gain, dB | det_gain | >= 30 | 34.5 | 36.9 | 31.7 |
-| trim_decisions (wrong of four) | decision | 0 | 0 | 0 | 0 |
-| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.3, 37.6 | 44.9, 44.6 | 33.6, 34.0 |
+| function_tt, function: carrier at fLO+fBB, dBm | tx | >= -15 | -9.96 | -11.00 | -9.49 |
+| carrier_full_scale, dBm | tx | >= -12.0 | -9.96 | -11.00 | -9.49 |
+| hrr3, dB | tx | >= 45 | 53.8 | 54.3 | 53.5 |
+| hrr5, dB | tx | >= 45 | 72.9 | 72.6 | 71.0 |
+| hrr3_stretch, dB | tx | >= 55 (stretch) | 53.8 (missed) | 54.3 (missed) | 53.5 (missed) |
+| fundamental_band at 432 MHz, dBm | band | >= -15 | -9.01 | -10.00 | -8.57 |
+| fundamental_band at 864 MHz, dBm | band | >= -15 | -12.00 | -13.17 | -11.37 |
+| im3, dBc | im3 | <= -45 | -57.9 | -51.4 | -57.7 |
+| im3_level (both tones), dBm | im3 | -18.5 to -17.5 | -17.96, -18.14 | -17.94, -18.18 | -17.95, -18.07 |
+| supply_current (1.2 V, 27 C), mA | idd | <= 20 | 16.8 | 15.3 | 18.5 |
+| stability (least phase margin), deg | stability | >= 45 | 60.9 | 58.2 | 58.9 |
+| startup, ns | startup | <= 2000 | 1277 | 1136 | 1471 |
+| startup_rails, ns | startup_rails | <= 2000 | 1400 | 1393 | 1244 |
+| sideband_sense (Q sign flipped), dB | sideband | >= 20 | +42.6 | | |
+| dc_headroom, V | op | >= 0 | 0.118 | 0.098 | 0.087 |
+| standby_current (en low), uA | standby | <= 1 | 0.054 | 0.013 | 1.91 (missed) |
+| detector_gain, dB | det_gain | >= 30 | 34.4 | 36.9 | 31.6 |
+| trim_decisions (wrong of two, each axis) | decision | 0 | 0, 0 | 0, 0 | 0, 0 |
+| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.3, 37.6 | 44.8, 44.5 | 33.6, 34.0 |
 
 HRR3 and HRR5 are the carrier at 610 MHz over the products at 1790 and 3010 MHz, with a 10 MHz
 full-scale tone. The supply current is the larger of transmit and trim at 1.2 V and 27 C. The
-mismatch rows run 20 fixed seeds at tt in the CI check run:
+mismatch rows run 20 fixed seeds at every corner:
 
-| Row | Bench | Limit | Worst of 20 seeds |
-|---|---|---|---|
-| network_path_mismatch: RMS path error, % | mm_network | <= 1 | 0.27 |
-| driver_group_mismatch: worst group error, % | mm_driver | <= 5 | 1.80 |
-| dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.66 |
-| detector_offset, mV at 3 sigma | det_gain | <= 4 | 3.4 |
-| comparator_offset, mV at 3 sigma | mm_comparator | <= 10 | 10.4 (missed) |
-| baseband_offset: larger of I and Q, mV | mm_offset | <= 35 | 28.2 |
+| Row | Bench | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| network_path_mismatch: RMS path error, worst seed, % | mm_network | <= 1 | 0.27 | 0.40 | 0.27 |
+| driver_group_mismatch: worst group error, % | mm_driver | <= 5 | 1.82 | 2.09 | 1.28 |
+| dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.66 | 0.63 | 0.68 |
+| detector_offset, mV at 3 sigma about the mean | det_gain | <= 4 | -3.4 to 3.4 | -3.4 to 3.3 | -3.5 to 3.5 |
+| comparator_offset at the detector's output level, mV at 3 sigma about the mean | mm_comparator | <= 10 | -4.8 to 5.1 | -44.6 to 41.2 (missed) | -3.2 to 3.2 |
+| baseband_offset: larger of I and Q, worst seed, mV | mm_offset | <= 35 | 22.3 | 25.0 | 19.5 |
+
+`make mc` runs `tx` at tt over five fixed seeds (`runs/mc.txt`): the carrier reads -10.19 to
+-9.71 dBm, HRR3 53.4 to 54.3 dB and HRR5 71.6 to 73.0 dB, against 53.8 and 72.9 dB without
+mismatch, and the untrimmed LO leak -34 to -21 dBc.
 
 At the five crossings of the specification's ranges that the locked corners leave out (`make
-crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes within 16 mV of 0.70 V,
-the loops keep 59 deg of margin, the DAC stays monotonic, the detector keeps 30.8 dB, every
-transistor stays saturated and the IP starts within 1,666 ns, but the standby current misses at the
-three hot crossings (schematic).
+crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes within 14 mV of 0.70 V,
+the loops keep 57 deg of margin, the DAC stays monotonic, the detector keeps 30.7 dB, every
+transistor stays saturated (24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its
+weakest carrier, -13.5 dBm, at slow_hot_low, and the IP starts within 1,737 ns. The standby current
+misses at fast_hot_low and fast_wcs (1.74 and 1.91 uA, schematic).
 
 The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
 LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
@@ -87,20 +91,24 @@ both for every run (`scripts/runtime.py`). In the CI check run, with eight runs 
 
 | Bench | Runs | Simulated a run | CPU minutes a run | CPU s/ns |
 |---|---|---|---|---|
-| im3 | 3 | 535 ns | 32.7 to 35.4 | 3.7 to 4.0 |
-| band (432 / 864 MHz) | 6 | 183 ns | up to 29.6 | 7.0 to 9.7 |
-| tx (and the sideband check) | 4 | 200 ns | 26.0 to 26.9 | 4.7 to 8.1 |
-| decision | 3 | 2.2 us, detector and comparator | 24.5 to 25.1 | |
-| idd | 3 | 160 ns | about 13 | 4.9 to 5.0 |
-| det_axis | 3 | 1.6 us, detector alone | about 16 | |
-| startup, startup_rails | 6 | 2.5 us, LO frozen | about 2 | 0.03 to 0.05 |
-| DC and AC benches, 20 seeds each for the mismatch rows | 139 | | under 1 | |
+| im3 | 3 | 535 ns | 33.8 to 34.5 | 3.8 to 3.9 |
+| tx | 3 | 200 ns | 17.2 to 17.6 | 5.1 to 5.3 |
+| band (432 / 864 MHz) | 6 | 183 ns | 7.2 to 11.8 | 2.4 to 3.8 |
+| det_axis | 3 | 1.6 us, detector alone | 14.1 to 14.7 | |
+| decision | 6 | 1.1 us, detector and comparator | 4.8 to 6.8 | |
+| idd | 3 | 135 ns | 5.6 to 6.0 | 2.5 to 2.7 |
+| sideband | 1 | 100 ns | 4.2 | 2.5 |
+| startup, startup_rails | 6 | 2.5 us, LO frozen | 1.3 to 1.8 | 0.03 |
+| mm_comparator | 60 | 11 to 14 short transients | 1.4 to 2.3 | |
+| other DC and AC benches, with 20 seeds a corner for the mismatch rows | 318 | | under 0.4 | |
 
-The CI check run took 83 minutes and 523 CPU minutes; its longest run took 35 CPU minutes. The
-whole-IP transient costs 7 to 10 CPU s a simulated ns with the trim logic in the loop and about 4
-without it (`im3`). CI is over the plan's 60 minutes on this machine, which stands in
-`signoff/pending`. The start-up runs cost fifteen times less than before, since a frozen LO now
-leaves no breakpoints in the run (design notes).
+The CI check run took 61 minutes, 451 CPU minutes, and its longest run 34.5 CPU minutes. Of that,
+`mm_comparator` took 110 CPU minutes, since each search step simulates the detector that sets its
+input level. Its search now stops at 0.1 mV and each step runs 30 ns with a 50 ps step limit, which
+takes a seed from about 2 to 0.8 CPU minutes with the same offsets within 0.06 mV (`signoff sim` at
+every corner, 20 seeds). A whole CI run has not measured that change yet. The runs that read only a
+carrier, a current or a held voltage use the default relative tolerance, and `tx` and `im3` keep
+1e-4 for their small products (design notes).
 
 ## Ports
 
