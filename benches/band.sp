@@ -16,7 +16,9 @@ vtrim trim 0 0
 .control
 set nfreqs=370
 set fourgridsize=32768
-tran 20p 183.333n 0 20p
+* 50 ns of settling ahead of the period: against 100 ns the carrier moved by 0.009, 0.012 and
+* 0.014 dB (fast_hot and slow_cold at 864 MHz, tt at 432 MHz)
+tran 20p 133.333n 0 20p
 
 * Carrier and products over the last common period
 let vout = v(rfp)-v(rfn)

@@ -2,34 +2,10 @@ Choir comparator input offset at the detector's output level, for mismatch
 
 vdd vdd 0 {vdd}
 
-* Detector in trim mode, both holds tracking, with its own mismatch draw
-vddref vddref 0 {vdd}
-iref vddref nbx 10u
-xmb nbx nbx 0 0 sg13_lv_nmos w=4u l=1u ng=1
-vcm cm 0 0.86
-rsp cm rfp 50
-rsn cm rfn 50
-cload rfp rfn 1p
-vhi hi 0 {vdd}
-r0 hi lo0 50
-r45 hi lo45 50
-r90 hi lo90 50
-r135 hi lo135 50
-r180 0 lo180 50
-r225 0 lo225 50
-r270 0 lo270 50
-r315 0 lo315 50
-vden den 0 {vdd}
-vselq selq 0 0
-vdetswap swap 0 0
-vha hold_a 0 0
-vhb hold_b 0 0
-xdet vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hold_a hold_b nbx outa outb
-+ choir_detector
-
-* Held samples at that level, through the hold capacitors' source
-vinp srcp 0 0.7
-vinn srcn 0 0.7
+* Held samples at the detector's level, through the hold capacitors' source
+* detector_level comes from mm_comparator_level.sp, run ahead of this deck by scripts/chain.tcl.
+vinp srcp 0 {detector_level}
+vinn srcn 0 {detector_level}
 rinp srcp inp 1k
 rinn srcn inn 1k
 chp inp 0 1p
@@ -44,8 +20,8 @@ cout out 0 5f
 .control
 op
 let half = v(vdd) / 2
-let level = (v(outa) + v(outb)) / 2
 set middle = $&half
+let level = v(srcp)
 set detlevel = $&level
 
 * Halve the window on the input difference, one compare a step; results in the constant plot

@@ -12,9 +12,10 @@ vden den 0 0
 xbias vdd 0 iref en den nb nbdet vgdrv choir_bias
 
 * baseband behind the biquad output resistance, I = cos and Q = -sin
-* The tone starts at t = 0+ so that the operating point leaves the coupling capacitors at their running charge.
-bbip sip 0 v = 0.7 + 0.15*u(time)*cos(2*pi*{fbb}*time)
-bbin sin 0 v = 0.7 - 0.15*u(time)*cos(2*pi*{fbb}*time)
+* Each side sits at its common mode at the operating point, which so charges the coupling capacitors
+* to their running charge, and joins its tone at a zero crossing: Q at 0, I a quarter period later.
+bbip sip 0 v = 0.7 + 0.15*u(time-0.25/{fbb})*cos(2*pi*{fbb}*time)
+bbin sin 0 v = 0.7 - 0.15*u(time-0.25/{fbb})*cos(2*pi*{fbb}*time)
 bbqp sqp 0 v = 0.7 - 0.15*u(time)*sin(2*pi*{fbb}*time)
 bbqn sqn 0 v = 0.7 + 0.15*u(time)*sin(2*pi*{fbb}*time)
 rbip sip bip 2k
@@ -83,15 +84,18 @@ let nb_v = v(nb)
 print idd_op_ma fol_cm_v group_cm_v gate_cm_v vgdrv_v rfp_v rfn_v vcas_v nb_v
 
 * run two common periods, keep the last one on a 32768-point grid
-save v(rfp) v(rfn) v(fib_p) v(fib_n) i(vdd)
+save v(rfp) v(rfn) v(bip) v(bin) v(fib_p) v(fib_n) v(gib_p) v(gib_n) v(dib_p) v(dib_n) i(vdd)
 tran 3.0517578125p 200n 100n 5p
 rusage time
 let vout = v(rfp) - v(rfn)
+let vin = v(bip) - v(bin)
 let vfol = v(fib_p) - v(fib_n)
+let vgrp = v(gib_p) - v(gib_n)
+let vgate = v(dib_p) - v(dib_n)
 set nfreqs=310
 set fourgridsize=32768
 fourier 10e6 vout
-linearize vout vfol v(rfp) v(rfn) i(vdd)
+linearize vout vin vfol vgrp vgate v(rfp) v(rfn) i(vdd)
 let npts = length(vout) - 1
 let x = vout[0,npts-1]
 let xf = vfol[0,npts-1]
@@ -124,9 +128,24 @@ let cf121 = mean(xf*cos(121*ph))
 let sf121 = mean(xf*sin(121*ph))
 let follower_2flo_dbc = 10*log10((cf119^2 + sf119^2 + cf121^2 + sf121^2)/(cf1^2 + sf1^2))
 
+* gain of each stage: baseband at the follower's input and output, then the upper sideband at the
+* group node, the driver gate and the output
+let x = vin[0,npts-1]
+let a_in = 2*sqrt(mean(x*cos(ph))^2 + mean(x*sin(ph))^2)
+let a_fol = 2*sqrt(cf1^2 + sf1^2)
+let x = vgrp[0,npts-1]
+let a_grp = 2*sqrt(mean(x*cos(61*ph))^2 + mean(x*sin(61*ph))^2)
+let x = vgate[0,npts-1]
+let a_gate = 2*sqrt(mean(x*cos(61*ph))^2 + mean(x*sin(61*ph))^2)
+let follower_db = 20*log10(a_fol/a_in)
+let network_db = 20*log10(a_grp/a_fol)
+let couple_db = 20*log10(a_gate/a_grp)
+let driver_db = 20*log10(a61/a_gate)
+
 let idd_ma = -1000*mean(i(vdd)[0,npts-1])
 let rfp_mean_v = mean(v(rfp)[0,npts-1])
 let rfn_mean_v = mean(v(rfn)[0,npts-1])
 print fund_dbm hrr3_db hrr5_db image_dbc follower_2flo_dbc idd_ma rfp_mean_v rfn_mean_v
+print follower_db network_db couple_db driver_db
 .endc
 .end

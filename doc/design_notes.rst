@@ -229,7 +229,7 @@ Bias replica cascode in triode
 Carrier short at slow_cold
    The whole IP read -13.26 dBm at slow_cold against the -12 dBm of carrier_full_scale (-11.90 at tt,
    -11.17 at fast_hot, ``tx``), and -15.46 dBm at 864 MHz (``band``). A bench of the RF path that
-   prints the gain of each stage (``rf_stages``) put the loss in the driver:
+   prints the gain of each stage (``rf_stages``, since folded into ``rf_path``) put the loss in the driver:
 
    .. list-table::
       :header-rows: 1
@@ -273,6 +273,41 @@ Carrier short at slow_cold
    later stage unchanged there. The carrier reads -9.93, -10.97 and -9.47 dBm (``tx``) and
    -13.13 dBm at 864 MHz at slow_cold (``band``), IM3 -51.2 dBc at slow_cold (``im3``), and the
    supply 18.54 mA at the fast process (``idd``), on the schematic with the extracted array.
+
+   The stage figures above came from a bench whose I tone stepped to its peak just after the
+   operating point, where every other bench joins its tones at zero crossings. ``rf_path`` now
+   prints the same stage gains with the I tone joining a quarter period later, and on the final
+   circuit it reads as follows (``rf_path``, ``signoff sim`` at each corner, schematic with the
+   extracted array). The driver's +2.36 dB at slow_cold is the +1.96 dB above plus the 0.41 dB
+   that the fixed mirror gained.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stage, dB (``rf_path``)
+        - tt
+        - slow_cold
+        - fast_hot
+      * - follower
+        - -2.48
+        - -2.29
+        - -2.71
+      * - network, upper sideband against baseband
+        - -7.86
+        - -8.19
+        - -7.62
+      * - coupling
+        - -0.53
+        - -0.48
+        - -0.60
+      * - driver, gate to rfp - rfn
+        - +3.35
+        - +2.36
+        - +4.07
+      * - RF path carrier, dBm
+        - -11.04
+        - -12.12
+        - -10.38
 
 What sets HRR3
    HRR3 reads 53.6 dB on ``rf_path`` at tt. One change a run, on the RF path alone: switches of
@@ -371,6 +406,16 @@ Comparator input level
    window of +-100 mV. It read 11.8 mV sigma, 35 mV at 3 sigma, at slow_cold (20 seeds,
    schematic), so the comparator_offset row stays open. A detector output level raised well above
    0.6 V at slow_cold, or a comparator with a PMOS input pair, would close it.
+
+   The search then simulated the whole detector in each of its steps only to hold that level. The
+   bench is now two decks run one after the other by ``scripts/chain.tcl``: the detector's
+   operating point prints the level, and the search runs on the comparator alone at that level,
+   10 CPU s a seed in place of 50. The levels are the same seed by seed, but the comparator now
+   draws its mismatch first, so its offsets are other draws of the same statistics: 21.6 mV at
+   3 sigma at slow_cold (sigma 7.1 mV), 4.5 mV at tt and 3.7 mV at fast_hot (20 seeds a corner,
+   ``signoff sim``, schematic), against 41, 5.1 and 3.3 mV on the earlier draws. Below 0.6 V the
+   offset is so steep in the level that 20 seeds do not pin its spread down: seed 12, at 0.579 V,
+   read -54.6 mV on one draw and +22.6 mV on the other. The row stays open either way.
 
 Swapped compare lost to charge sharing
    With the 288 um pair, four of four decisions came out wrong at tt and fast_hot (``decision``):
@@ -538,3 +583,30 @@ CI over its time
    with a 50 ps step limit, 28 ns after the clock as before. That takes 0.8 CPU minutes a seed, and
    every seed's offset stays within 0.06 mV of the earlier run at each corner (``mm_comparator``,
    20 seeds a corner, schematic).
+
+   Where a whole-IP run spends its time was then measured on the first 10 ns of ``tx`` at tt with
+   ngspice's own counters. Device evaluation takes 85 % of it, at about 200 time points a simulated
+   ns: some 13 steps of 3 ps across each 37.5 ps LO ramp, and 17 more while the nodes settle after
+   it, every 208 ps. Without the detector and comparator (218 of 853 devices, idle in transmit) the
+   run took 17 % less time over the same time points. The cost is set by the device count and the
+   LO edges, and none of the following halved it without moving a figure by more than 0.1 dB, so
+   none was kept (paired runs against the CI check run's figures, schematic with the extracted
+   array):
+
+   * Trapezoidal integration for ``tx``: 10 % faster at tt, and HRR5 moved by 0.29 dB.
+   * ``tx`` with 40 ns of settling in place of 100 ns, with trapezoidal integration: HRR5 moved by
+     0.67 dB at slow_cold, and the LO leak read -51 dBc in place of -73 dBc at tt, because the
+     coupling capacitors' transient had not decayed.
+   * The default relative tolerance for ``im3``: 2.0 in place of 4.6 CPU s a simulated ns, with both
+     tones within 0.002 dB, but IM3 moved by 1.0, 0.10 and 0.73 dB at tt, slow_cold and fast_hot.
+   * The default relative tolerance with a 40 ps step limit for ``det_axis``: about half the time,
+     but the axes moved by 1.4 degrees at slow_cold. Its 10 mV tone is small beside the 0.7 V node
+     levels that a relative tolerance follows.
+
+   Three changes were kept. ``mm_comparator`` searches on the comparator alone at the level from
+   the detector's operating point (Comparator input level), 0.12 in place of 0.8 CPU minutes a seed.
+   ``band`` settles for 50 ns in place of 100 ns ahead of its period, and its carrier moved by 0.009,
+   0.012 and 0.014 dB (fast_hot and slow_cold at 864 MHz, tt at 432 MHz). ``det_axis`` takes a
+   40 ps step limit at the usual tolerance, which moved the axes by at most 0.036 degrees, the gains
+   by at most 0.016 dB and the offsets by at most 0.006 mV at slow_cold and fast_hot, in 18 % less
+   time.

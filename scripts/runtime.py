@@ -22,10 +22,11 @@ def read_run(text):
 
 
 def collect(folder):
-    """[(run, CPU seconds, simulated ns)] for every run.log below folder."""
-    logs = sorted(folder.rglob("run.log"))
+    """[(run, CPU seconds, simulated ns)] for every deck's run.log and every command bench's
+    command.log below folder (scripts/chain.tcl ends the latter with the time of all its decks)."""
+    logs = sorted(list(folder.rglob("run.log")) + list(folder.rglob("command.log")))
     if not logs:
-        raise MeasureError(f"no run.log below {folder}")
+        raise MeasureError(f"no run.log or command.log below {folder}")
     runs = []
     for log in logs:
         try:

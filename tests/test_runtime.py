@@ -11,9 +11,9 @@ def runtime(folder):
     return done.returncode, figures, done.stdout
 
 
-def write(folder, bench, corner, text):
+def write(folder, bench, corner, text, log="run.log"):
     (folder / bench / corner).mkdir(parents=True)
-    (folder / bench / corner / "run.log").write_text(text)
+    (folder / bench / corner / log).write_text(text)
 
 
 def test_totals_and_longest_first(tmp_path):
@@ -28,6 +28,16 @@ def test_totals_and_longest_first(tmp_path):
     assert float(figures["simulated_ns_total"]) == 735
     rows = [line for line in text.splitlines() if line.startswith(("tx", "im3"))]
     assert rows[0].startswith("im3") and rows[1].startswith("tx")
+
+
+def test_command_bench_counts_its_last_total(tmp_path):
+    # a chain of two decks: each ngspice log, then the chain's own total of both
+    write(tmp_path, "mm_comparator", "tt_sample_1", "Total analysis time (seconds) = 1\n"
+          "Total analysis time (seconds) = 29\nTotal analysis time (seconds) = 30\n", log="command.log")
+    write(tmp_path, "tx", "tt", "sim_ns = 200\nTotal analysis time (seconds) = 600\n")
+    code, figures, text = runtime(tmp_path)
+    assert code == 0, text
+    assert figures["runs"] == "2" and float(figures["cpu_minutes_total"]) == 10.5
 
 
 def test_empty_folder_fails(tmp_path):
