@@ -60,7 +60,7 @@ xdut vdd 0 rfp rfn lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 den selq swap hol
 
 .save v(outa) v(outb) v(rfp) v(rfn) v(srcp) v(srcn) v(s0) v(hold_b) v(vdd)
 
-* A 40 ps step limit: against 10 ps the axes moved by 0.04 degrees and the gains by 0.02 dB. The
+* A 40 ps step limit: against 10 ps the axes moved by 0.07 degrees and the gains by 0.02 dB. The
 * default relative tolerance moved the axes by 1.4 degrees at slow_cold, so the usual one stays.
 .tran 10p {8*tstep} 0 40p
 

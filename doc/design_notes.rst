@@ -607,6 +607,7 @@ CI over its time
    the detector's operating point (Comparator input level), 0.12 in place of 0.8 CPU minutes a seed.
    ``band`` settles for 50 ns in place of 100 ns ahead of its period, and its carrier moved by 0.009,
    0.012 and 0.014 dB (fast_hot and slow_cold at 864 MHz, tt at 432 MHz). ``det_axis`` takes a
-   40 ps step limit at the usual tolerance, which moved the axes by at most 0.036 degrees, the gains
-   by at most 0.016 dB and the offsets by at most 0.006 mV at slow_cold and fast_hot, in 18 % less
-   time.
+   40 ps step limit at the usual tolerance, which moved the axes by at most 0.07 degrees, the gains
+   by at most 0.016 dB and the offsets by at most 0.006 mV at tt, slow_cold and fast_hot. Those runs
+   took 781 to 816 CPU s against 974 to 1000 s in the CI check run, which ran beside seven others, so
+   the saving is smaller than that comparison suggests.
