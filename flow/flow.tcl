@@ -1,5 +1,8 @@
 # Trim logic through the stock flow
 
+if {![info exists env(FLOW_HOME)]} {
+    error "FLOW_HOME must name the OpenROAD flow's folder"
+}
 set root [pwd]
 set work $root/build/flow
 set platform $env(FLOW_HOME)/platforms/ihp-sg13g2
