@@ -1,0 +1,510 @@
+Choir datasheet
+===============
+
+Choir is an I/Q upconverter for the 802.11af transmitter of a WLAN radio, in IHP SG13G2 on sg13_lv
+devices at 1.2 V. You feed it differential baseband I and Q from the chip's DACs and an 8-phase LO,
+and it gives a single-sideband carrier at fLO + fBB between 432 and 864 MHz into the PA driver. The
+products at the third and fifth LO harmonics are cancelled by two stages of weighting (2:3:2 in the
+mixer networks, 5:7:5 in the driver), so the LO is seen with weights of 10:29:41:29:10 over five
+phases. Harmonic rejection needs no trim.
+
+Each channel has a Gm-C biquad low-pass filter whose corner you set with ``bw[3:0]``. The LO
+feedthrough is trimmed on chip: a sampling detector and a comparator watch the output, and the trim
+logic (``choir_trim``) sets two 6-bit current DACs that inject DC into the I and Q basebands. You can
+run a trim whenever you like, or load codes that you stored from an earlier trim.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Port
+     - Direction
+     - Meaning
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+   * - bbi_p, bbi_n, bbq_p, bbq_n
+     - in
+     - Baseband DAC outputs, each behind 500 ohm, common mode 0.70 V, full scale 0.3 V peak
+       differential a channel. I = cos and Q = -sin give the carrier at fLO + fBB.
+   * - lo0 ... lo315
+     - in
+     - Eight LO phases, lo(k*45) delayed by k*T/8, 0 to vdd, 50 % duty, 30 ps edges, each through
+       50 ohm. The IP has no LO buffer of its own.
+   * - iref
+     - in
+     - 20 uA into a diode-connected NMOS
+   * - en
+     - in
+     - 1 powers the IP
+   * - bw[3:0]
+     - in
+     - Biquad corner, code 0 = 24 MHz to code 15 = 3 MHz in equal capacitance steps
+   * - rfp, rfn
+     - out
+     - Into 100 ohm differential in parallel with 1 pF
+   * - clk, rst_n
+     - in
+     - 40 MHz trim clock, asynchronous active-low reset
+   * - trim, load
+     - in
+     - A rising ``trim`` starts a trim. A rising ``load`` copies ``code_i_in`` and ``code_q_in``
+       into the code registers.
+   * - code_i_in[5:0], code_q_in[5:0]
+     - in
+     - Stored codes
+   * - code_i[5:0], code_q[5:0], done
+     - out
+     - Trim codes (32 after reset) and trim finished
+
+Operating conditions
+--------------------
+
+Every figure in this datasheet holds under these conditions. The rows of the specification use
+LO 600 MHz and ``bw`` code 0 (24 MHz) unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - LO frequency
+     - 432 to 864 MHz, edges of 30 ps (10 to 90 %)
+   * - Baseband tone
+     - up to the filter corner, full scale 0.3 V peak differential a channel
+   * - Load
+     - 100 ohm differential in parallel with 1 pF
+   * - Reference current
+     - 20 uA
+   * - Trim clock
+     - 40 MHz
+
+The three corners that every row is judged at are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -20 C,
+resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, resistors and capacitors bcs).
+
+Modes
+-----
+
+Transmit
+   With ``en`` high and no trim running, the IP transmits. The detector is unbiased and its mixer
+   switches are open, so it does not load the output. The IP reaches its operating point within 2 us
+   of the rising edge of ``en`` (1,471 ns at most at the three corners, and 1,737 ns at most at the
+   crossings of the ranges).
+
+Trim
+   A rising edge of ``trim`` while ``en`` is high starts a trim. The logic lowers ``done``, enables
+   the detector (``den``) and runs a successive-approximation search on each code, the I code first
+   and then the Q code, twice over. You must hold the basebands at their common mode while the trim
+   runs, and the DAC codes change at the outputs as the search tries them. Each decision holds the
+   detector output with the LO pair direct and then swapped, and compares the two samples in both
+   input orders. The swap cancels the detector's offset, and the two orders tell a real difference
+   from the comparator's offset. ``done`` rises when the
+   search ends, and the codes then stay until the next trim, load or reset.
+
+Loading stored codes
+   A rising edge of ``load`` while ``en`` is high and no trim runs copies ``code_i_in`` and
+   ``code_q_in`` into the code registers and raises ``done``. You can store the codes of a trim and
+   load them after a reset, which skips the trim.
+
+Power-down
+   With ``en`` low, every current of the IP is off, rfp and rfn sit at vdd through the loads, and the
+   logic keeps its codes. A ``trim`` or ``load`` while ``en`` is low is ignored.
+
+Abort
+   If ``en`` falls while a trim runs, the trim is aborted: both codes and ``done`` return to their
+   values from before the trim and the detector is switched off. A ``trim`` or ``load`` during a trim
+   is ignored.
+
+Reset
+   ``rst_n`` low sets both codes to 32 and ``done`` low. The trim logic has no reset synchroniser, so
+   you must release ``rst_n`` on the rising edge of ``clk``, within 5 ns after it. Hold ``rst_n`` low
+   for at least one period of ``clk`` after power-up.
+
+Trim timing
+-----------
+
+``en``, ``trim`` and ``load`` pass two synchronising registers, so the logic acts on them 2 to 3
+periods of ``clk`` after their rising edge. ``code_i_in`` and ``code_q_in`` must be stable from the
+rising edge of ``load`` until 4 periods (100 ns) after it. One trim makes 24 decisions (6 bits, two
+codes, two passes), and ``done`` rises 42.5 us after ``trim``. Each decision runs as follows, in
+periods of the 40 MHz ``clk`` counted from the edge that puts out the trial code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period
+     - Event
+   * - 0
+     - Trial code out, ``swap`` low, both holds tracking
+   * - 40
+     - ``hold_a`` rises and holds the direct sample (1 us of settling)
+   * - 41
+     - ``swap`` rises
+   * - 61
+     - ``hold_b`` rises and holds the swapped sample (0.5 us after the swap)
+   * - 62 to 64
+     - First compare, ``cmp_clk`` high for two periods, result read at 64
+   * - 64
+     - ``cmp_swap`` rises and swaps the comparator's inputs
+   * - 66 to 68
+     - Second compare, result read at 68
+   * - 69
+     - Bit kept or cleared, holds released, next trial code out (its period 0)
+
+A decision takes 69 periods (1.725 us). The first decision of a trim waits 40 periods more, so the
+detector settles for 2 us before its first sample. A bit is cleared only when the two compares agree
+that the trial is too high. Two compares that disagree mean a difference within the comparator's
+offset, and the bit is kept as tried.
+
+Performance
+-----------
+
+The tables give the last recorded sign-off figures. Unless a row says otherwise, they come from the
+CI check run (``signoff run signoff/choir.toml`` in a fresh clone). "Extracted array" means a whole-IP
+run at transistor level in which the driver array is its drawn layout's capacitance-only extraction
+and every other block is its schematic with estimated wire loads. "Schematic" means a run of the
+blocks alone from their schematics. No figure here comes from the model, which is not built yet.
+The margin is the distance from the limit, and a negative margin is a miss. For im3_level it is the
+distance of the nearer tone to the nearer edge of the window.
+
+Rows of the specification
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 14 14 14 12
+
+   * - Row (bench)
+     - Limit
+     - Unit
+     - tt (margin)
+     - slow_cold (margin)
+     - fast_hot (margin)
+     - Source
+   * - function_tt: carrier at fLO + fBB (tx)
+     - >= -15
+     - dBm
+     - -9.96 (5.04)
+     -
+     -
+     - extracted array
+   * - function: carrier at fLO + fBB (tx)
+     - >= -15
+     - dBm
+     - -9.96 (5.04)
+     - -11.00 (4.00)
+     - -9.49 (5.51)
+     - extracted array
+   * - hrr3 at 3fLO - fBB (tx)
+     - >= 45
+     - dB
+     - 53.8 (8.8)
+     - 54.3 (9.3)
+     - 53.5 (8.5)
+     - extracted array
+   * - hrr5 at 5fLO + fBB (tx)
+     - >= 45
+     - dB
+     - 72.9 (27.9)
+     - 72.6 (27.6)
+     - 71.0 (26.0)
+     - extracted array
+   * - hrr3_stretch (tx), stretch
+     - >= 55
+     - dB
+     - 53.8 (-1.2)
+     - 54.3 (-0.7)
+     - 53.5 (-1.5)
+     - extracted array
+   * - fundamental_band at LO 432 MHz (band)
+     - >= -15
+     - dBm
+     - -9.01 (5.99)
+     - -10.00 (5.00)
+     - -8.57 (6.43)
+     - extracted array
+   * - fundamental_band at LO 864 MHz (band)
+     - >= -15
+     - dBm
+     - -12.00 (3.00)
+     - -13.17 (1.83)
+     - -11.37 (3.63)
+     - extracted array
+   * - im3, tones at 10 and 12.5 MHz (im3)
+     - <= -45
+     - dBc
+     - -57.9 (12.9)
+     - -51.4 (6.4)
+     - -57.7 (12.7)
+     - extracted array
+   * - im3_level, both tones (im3)
+     - -18.5 to -17.5
+     - dBm
+     - -17.96, -18.14 (0.36)
+     - -17.94, -18.18 (0.32)
+     - -17.95, -18.07 (0.43)
+     - extracted array
+   * - supply_current at 1.2 V and 27 C (idd)
+     - <= 20
+     - mA
+     - 16.8 (3.2)
+     - 15.3 (4.7)
+     - 18.5 (1.5)
+     - extracted array
+   * - stability, least phase margin (stability)
+     - >= 45
+     - deg
+     - 60.9 (15.9)
+     - 58.2 (13.2)
+     - 58.9 (13.9)
+     - schematic
+   * - startup (startup)
+     - <= 2000
+     - ns
+     - 1277 (723)
+     - 1136 (864)
+     - 1471 (529)
+     - extracted array
+   * - logic_routed, routing violations (flow)
+     - <= 0
+     -
+     - 0 (0)
+     -
+     -
+     - routed layout
+   * - logic_setup_slack, slow and fast corners, 5 % derate (flow)
+     - >= 0
+     - ns
+     - 17.97 (17.97)
+     -
+     -
+     - routed layout
+   * - logic_hold_slack, slow and fast corners, 5 % derate (flow)
+     - >= 0
+     - ns
+     - 0.144 (0.144)
+     -
+     -
+     - routed layout
+   * - hrr3_mismatch, hrr5_mismatch, worst of 20 seeds (hrr_mc)
+     - >= 40
+     - dB
+     - not measured
+     - not measured
+     - not measured
+     - model
+   * - lrr after trim, worst of 20 seeds, and lrr_untrimmed (lrr)
+     - >= 40
+     - dB
+     - not measured
+     - not measured
+     - not measured
+     - model
+   * - lrr_transistors with the model's codes (lrr_tx), stretch
+     - >= 40
+     - dB
+     - not measured
+     -
+     -
+     - extracted array
+   * - model_agreement of the carrier (agree)
+     - <= 1
+     - dB
+     - not measured
+     - not measured
+     - not measured
+     - model
+   * - logic_bench, logic_reset (logic)
+     - 0 failures
+     -
+     - not measured
+     -
+     -
+     - Icarus
+
+The three rows of the trim logic come from ``signoff sim signoff/choir.toml flow``, which takes
+``choir_trim`` through the stock OpenROAD flow to a routed layout and times it at the library's slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Their one column is the single run. The worst setup
+check is the recovery of the reset at the slow corner, and the worst hold check is at the fast
+corner. The rows marked "not measured" wait for the model and its benches and stand as open items in
+the sign-off.
+
+Rows of the project
+~~~~~~~~~~~~~~~~~~~
+
+These rows hold the blocks to the budgets of the design. The mismatch rows run 20 fixed seeds at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 10 14 14 14 12
+
+   * - Row (bench)
+     - Limit
+     - Unit
+     - tt (margin)
+     - slow_cold (margin)
+     - fast_hot (margin)
+     - Source
+   * - carrier_full_scale (tx)
+     - >= -12
+     - dBm
+     - -9.96 (2.04)
+     - -11.00 (1.00)
+     - -9.49 (2.51)
+     - extracted array
+   * - sideband_sense, Q sign flipped (sideband)
+     - >= 20
+     - dB
+     - 42.6 (22.6)
+     -
+     -
+     - extracted array
+   * - dc_headroom, least Vds - Vdsat (op)
+     - >= 0
+     - V
+     - 0.118 (0.118)
+     - 0.098 (0.098)
+     - 0.087 (0.087)
+     - extracted array
+   * - startup_rails, loops preset to opposite rails (startup_rails)
+     - <= 2000
+     - ns
+     - 1400 (600)
+     - 1393 (607)
+     - 1244 (756)
+     - extracted array
+   * - standby_current, en low (standby)
+     - <= 1
+     - uA
+     - 0.054 (0.946)
+     - 0.013 (0.987)
+     - 1.91 (-0.91)
+     - extracted array
+   * - detector_gain (det_gain)
+     - >= 30
+     - dB
+     - 34.4 (4.4)
+     - 36.9 (6.9)
+     - 31.6 (1.6)
+     - schematic
+   * - trim_decisions, wrong of two on each axis (decision)
+     - 0
+     -
+     - 0, 0 (0)
+     - 0, 0 (0)
+     - 0, 0 (0)
+     - schematic
+   * - network_path_mismatch, RMS path error, worst seed (mm_network)
+     - <= 1
+     - %
+     - 0.27 (0.73)
+     - 0.40 (0.60)
+     - 0.27 (0.73)
+     - schematic
+   * - driver_group_mismatch, worst group error (mm_driver)
+     - <= 5
+     - %
+     - 1.82 (3.18)
+     - 2.09 (2.91)
+     - 1.28 (3.72)
+     - schematic
+   * - dac_monotonic, least step (mm_trimdac)
+     - >= 0
+     - LSB
+     - 0.66 (0.66)
+     - 0.63 (0.63)
+     - 0.68 (0.68)
+     - schematic
+   * - detector_offset, 3 sigma about the mean (det_gain)
+     - <= 4
+     - mV
+     - 3.4 (0.6)
+     - 3.4 (0.6)
+     - 3.5 (0.5)
+     - schematic
+   * - comparator_offset, 3 sigma about the mean (mm_comparator)
+     - <= 10
+     - mV
+     - 5.1 (4.9)
+     - 44.6 (-34.6)
+     - 3.2 (6.8)
+     - schematic
+   * - baseband_offset, worst seed (mm_offset)
+     - <= 35
+     - mV
+     - 22.3 (12.7)
+     - 25.0 (10.0)
+     - 19.5 (15.5)
+     - schematic
+
+The offsets are the larger end of the 3-sigma range about the mean. A later ``signoff sim`` of
+``mm_comparator`` read 21.6 mV at slow_cold on other draws of the same seeds, still above 10 mV.
+
+Known limits
+~~~~~~~~~~~~
+
+Note these before you use the figures above:
+
+* With ``en`` low, the IP draws up to 1.91 uA at fast_hot (1.74 and 1.91 uA at the crossings
+  fast_hot_low and fast_wcs), against 1 uA. It is the off current of the lv devices that transmit
+  needs at ff and 85 C.
+* The comparator's offset misses its 10 mV at slow_cold, where the detector's output level falls to
+  about 0.6 V and the NMOS input pair barely conducts. A difference inside the offset keeps the bit
+  as tried, so a larger offset leaves more LO leak after the trim.
+* HRR3 is about 54 dB at every corner, short of the 55 dB stretch goal.
+
+Curves
+------
+
+Carrier against LO frequency
+   The carrier at fLO + fBB at LO 432, 600 and 864 MHz at each corner, with a full-scale tone (10 MHz
+   at 600 MHz in tx, 12 MHz at the band edges in band). Extracted array, CI check run.
+
+   .. image:: carrier_lo.png
+
+Harmonic rejection
+   HRR3 and HRR5 at LO 600 MHz with a 10 MHz tone at each corner (extracted array, CI check run), and
+   at tt over five fixed mismatch seeds (``make mc``, recorded in ``runs/mc.txt``), where the carrier
+   read -10.19 to -9.71 dBm and the untrimmed LO leak -34 to -21 dBc.
+
+   .. image:: rejection.png
+
+Standby current
+   The supply current with ``en`` low at the three corners (CI check run) and at the five crossings
+   of the ranges that the corners leave out (``make crossed``, recorded in ``runs/crossed.txt``).
+   Extracted array. Bars above the limit are drawn red.
+
+   .. image:: standby.png
+
+Start-up time
+   From the rising edge of ``en`` to every bias and common-mode node within 1 % of its final value,
+   at the same eight conditions. Extracted array.
+
+   .. image:: startup.png
+
+The plots are drawn by ``python3 scripts/plots.py`` from ``doc/datasheet_values.csv`` and the
+records in ``runs/``. Each value there names its run and whether it comes from the model, the
+schematic or the extracted array, and the script stops without drawing if a value is missing. A
+curve of the model is added as rows with source "model" in a values file of its own, passed with
+``--values``.
+
+Layout
+------
+
+The driver's 5:7:5 input array (``choir_drv_array``, 34 units) is drawn in common centroid, with a
+dummy unit at both ends of every row and the I and Q groups interleaved. It is 125.8 um by 37.8 um
+and passes DRC and LVS. Its transconductance into its load at 864 MHz, on its extraction, is 20.7,
+21.9 and 19.0 mS a side at tt, slow_cold and fast_hot against 12.1 mS (CI check run).
+
+.. image:: choir_drv_array.png
+
+The trim logic routes on a die of 150 um by 150 um with 55 registers and about 370 other cells, 102 of
+them buffers that the flow added, and with no routing violation (``signoff sim signoff/choir.toml flow``).
