@@ -8,6 +8,7 @@ set work $root/build/flow
 set platform $env(FLOW_HOME)/platforms/ihp-sg13g2
 set results $work/results/ihp-sg13g2/choir_trim/base
 set reports $work/reports/ihp-sg13g2/choir_trim/base
+set logs $work/logs/ihp-sg13g2/choir_trim/base
 set log $work/flow.log
 
 # Start from an empty folder
@@ -40,10 +41,24 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
+# Stop where the constraints leave a path untimed
+if {![check_setup -verbose]} {
+    error "the constraints leave paths untimed"
+}
+
 # Count routing violations
+# The router's own count must agree with its report, so that a report
+# written in another format is never read as clean.
+package require json
 set report [open $reports/5_route_drc.rpt]
 set drc [regexp -all -line {^\s*violation type:} [read $report]]
 close $report
+set metrics [open $logs/5_2_route.json]
+set counted [dict get [json::json2dict [read $metrics]] detailedroute__route__drc_errors]
+close $metrics
+if {$counted != $drc} {
+    error "the router counted $counted violations and its report lists $drc"
+}
 set antenna [check_antennas]
 set unrouted [expr {[design_is_routed] ? 0 : 1}]
 puts "flow: $drc DRC markers, $antenna antenna violations, unrouted nets: $unrouted"
