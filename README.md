@@ -155,6 +155,10 @@ and extracts it. Three targets run what CI has no time for and record it in `run
 | `make mc` | `tx` at tt over five fixed mismatch seeds | `runs/mc.txt` |
 | `make long` | the detector axis at 432 and 864 MHz at every corner | `runs/long.txt` |
 
+`make long` reads the detector's axes 32.1 and 45.8 deg at tt, 38.2 and 55.5 deg at slow_cold and
+29.1 and 40.6 deg at fast_hot for the I sets at 432 and 864 MHz (schematic), against 37.3, 44.8 and
+33.6 deg at 600 MHz.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -163,9 +167,10 @@ and extracts it. Three targets run what CI has no time for and record it in `run
 | `layout/` | the Magic script that draws the driver array (`choir_drv_array`) |
 | `spice/` | `choir_analog` and `choir` (hand-written levels), `choir_logic` (the trim logic in ngspice) |
 | `rtl/` | `choir_trim`, the trim sequencer |
+| `flow/` | the trim logic's settings, timing constraints and script for the stock OpenROAD flow |
 | `benches/` | ngspice decks, one a bench |
-| `scripts/` | measurement scripts around ngspice's Fourier tables and operating points, the run-time table, the finger merge of the extracted array and the layout picture |
+| `scripts/` | measurement scripts around ngspice's Fourier tables and operating points, the run-time table, the finger merge of the extracted array, the layout picture, and the Tcl chain that runs the decks of a command bench in order |
 | `signoff/` | the sign-off configurations (the whole IP, the drawn array), the locked limits and the list of open items |
 | `runs/` | configurations and records of the runs too long for CI |
 | `tests/` | tests of the measurement scripts and of the trim logic, their cases, and the planted faults |
-| `doc/` | design review, design notes, the picture of the drawn array |
+| `doc/` | the datasheet (`doc/datasheet.rst`) with its plots, the design review, the design notes, the picture of the drawn array |
