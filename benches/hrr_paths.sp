@@ -1,0 +1,243 @@
+Choir network paths, driver groups and RF-path response for the harmonic model
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vden den 0 0
+
+* Network paths: inputs 10 mV either side of the network level, group nodes held at it
+.param netcm=0.35
+vcm cm 0 {netcm}
+vinp inp 0 {netcm+0.01}
+vinn inn 0 {netcm-0.01}
+vl0 l0 0 0
+vl1 l1 0 0
+vl2 l2 0 0
+vl3 l3 0 0
+vl4 l4 0 0
+vl5 l5 0 0
+vl6 l6 0 0
+vl7 l7 0 0
+xhrm_i 0 inp inn inp inn inp inn ia_p ia_n ib_p ib_n ic_p ic_n l0 l1 l2 l3 l4 l5 l6 l7 choir_hrm
+xhrm_q 0 inp inn inp inn inp inn qa_p qa_n qb_p qb_n qc_p qc_n l0 l1 l2 l3 l4 l5 l6 l7 choir_hrm
+vpia ia_p cm 0
+vnia ia_n cm 0
+vpib ib_p cm 0
+vnib ib_n cm 0
+vpic ic_p cm 0
+vnic ic_n cm 0
+vpqa qa_p cm 0
+vnqa qa_n cm 0
+vpqb qb_p cm 0
+vnqb qb_n cm 0
+vpqc qc_p cm 0
+vnqc qc_n cm 0
+
+* Driver groups: bias, load and array as in the IP, gates from sources at the replica's voltage
+vddload vddload 0 {vdd}
+iref_d vdd iref_d 20u
+xbias_d vdd 0 iref_d en den nb_d nbdet_d vgdrv_d choir_bias
+xload_d vddload 0 drfp drfn nb_d dvcas choir_drv_load
+xarray_d 0 dvcas drfp drfn gdia_p gdia_n gdib_p gdib_n gdic_p gdic_n gdqa_p gdqa_n gdqb_p gdqb_n gdqc_p gdqc_n choir_drv_array
+rload_d drfp drfn 100
+vgia_p gdia_p 0 0
+vgia_n gdia_n 0 0
+vgib_p gdib_p 0 0
+vgib_n gdib_n 0 0
+vgic_p gdic_p 0 0
+vgic_n gdic_n 0 0
+vgqa_p gdqa_p 0 0
+vgqa_n gdqa_n 0 0
+vgqb_p gdqb_p 0 0
+vgqb_n gdqb_n 0 0
+vgqc_p gdqc_p 0 0
+vgqc_n gdqc_n 0 0
+
+* RF path from the follower gates to the PA driver input, LO held in a legal static state.
+* The biquad's capacitors hold the follower gates at RF, so the bench drives them from sources.
+iref_r vdd iref_r 20u
+xbias_r vdd 0 iref_r en den nb_r nbdet_r vgdrv_r choir_bias
+vbip rbip 0 dc 0.7 ac 0.5
+vbin rbin 0 dc 0.7 ac -0.5
+vbqp rbqp 0 dc 0.7 ac 0.5
+vbqn rbqn 0 dc 0.7 ac -0.5
+vlo0 slo0 0 0
+vlo45 slo45 0 0
+vlo90 slo90 0 0
+vlo135 slo135 0 0
+vlo180 slo180 0 {vdd}
+vlo225 slo225 0 {vdd}
+vlo270 slo270 0 {vdd}
+vlo315 slo315 0 {vdd}
+rlo0 slo0 lo0 50
+rlo45 slo45 lo45 50
+rlo90 slo90 lo90 50
+rlo135 slo135 lo135 50
+rlo180 slo180 lo180 50
+rlo225 slo225 lo225 50
+rlo270 slo270 lo270 50
+rlo315 slo315 lo315 50
+xfia vdd 0 rbip rbin fia_p fia_n nb_r choir_follower
+xfib vdd 0 rbip rbin fib_p fib_n nb_r choir_follower
+xfic vdd 0 rbip rbin fic_p fic_n nb_r choir_follower
+xfqa vdd 0 rbqp rbqn fqa_p fqa_n nb_r choir_follower
+xfqb vdd 0 rbqp rbqn fqb_p fqb_n nb_r choir_follower
+xfqc vdd 0 rbqp rbqn fqc_p fqc_n nb_r choir_follower
+xhi 0 fia_p fia_n fib_p fib_n fic_p fic_n gia_p gia_n gib_p gib_n gic_p gic_n
++ lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 choir_hrm
+xhq 0 fqa_p fqa_n fqb_p fqb_n fqc_p fqc_n gqa_p gqa_n gqb_p gqb_n gqc_p gqc_n
++ lo90 lo135 lo180 lo225 lo270 lo315 lo0 lo45 choir_hrm
+xci 0 vgdrv_r gia_p gia_n gib_p gib_n gic_p gic_n dia_p dia_n dib_p dib_n dic_p dic_n choir_couple
+xcq 0 vgdrv_r gqa_p gqa_n gqb_p gqb_n gqc_p gqc_n dqa_p dqa_n dqb_p dqb_n dqc_p dqc_n choir_couple
+xdrv 0 vcas_r rfp rfn dia_p dia_n dib_p dib_n dic_p dic_n dqa_p dqa_n dqb_p dqb_n dqc_p dqc_n choir_drv_array
+xload_r vdd 0 rfp rfn nb_r vcas_r choir_drv_load
+rload rfp rfn 100
+cload rfp rfn 1p
+cdetp rfp 0 100f
+cdetn rfn 0 100f
+
+.control
+op
+let supply = v(vdd)
+set high = $&supply
+
+* Raise one phase at a time; each group node then takes exactly one path.
+* Path k of group g sits on phase (k + 6 + g) mod 8 to its own side and four phases on to the other.
+setplot const
+let count = 0
+let group = 0
+let path = 0
+let weight = 0
+let gp = 0
+let gn = 0
+let gain = 0
+let current = 0
+foreach phase 0 1 2 3 4 5 6 7
+  alter vl$phase dc = $high
+  op
+  let group = 0
+  foreach node ia ib ic qa qb qc
+    let path = ($phase + 2 - group % 3 + 8) % 4
+    if path < 2.5
+      let weight = 2 + (path eq 1)
+      let gp = abs(i(vp$node)) / (0.01 * weight)
+      let gn = abs(i(vn$node)) / (0.01 * weight)
+      echo hrr_path $node $&path $phase $&gp $&gn
+      let count = count + 2
+    end
+    let group = group + 1
+  end
+  alter vl$phase dc = 0
+end
+let paths_measured = count
+print paths_measured
+
+* Driver: every gate at the replica's voltage, then each group alone by a 10 mV differential step
+op
+let gate = v(vgdrv_d)
+let gate_plus = gate + 0.005
+let gate_minus = gate - 0.005
+set bias = $&gate
+set plus = $&gate_plus
+set minus = $&gate_minus
+foreach group ia ib ic qa qb qc
+  alter vg{$group}_p dc = $bias
+  alter vg{$group}_n dc = $bias
+end
+op
+let total = -i(vddload)
+set total_ma = $&total
+foreach group ia ib ic qa qb qc
+  alter vg{$group}_p dc = 0
+  alter vg{$group}_n dc = 0
+  op
+  let current = $total_ma + i(vddload)
+  alter vg{$group}_p dc = $plus
+  alter vg{$group}_n dc = $minus
+  op
+  let gain = v(drfp) - v(drfn)
+  alter vg{$group}_p dc = $minus
+  alter vg{$group}_n dc = $plus
+  op
+  let gain = (gain - (v(drfp) - v(drfn))) / 0.02
+  echo hrr_driver $group $&gain $&current
+  alter vg{$group}_p dc = $bias
+  alter vg{$group}_n dc = $bias
+end
+let drv_total_ma = 1000 * $total_ma
+print drv_total_ma
+
+* RF path response from 1 MHz to 10 GHz at every group's follower output and gate and at the output, in two LO states
+* a quarter period apart: in one of them each group has all its paths on one side.
+foreach state 0 1
+  if $state eq 1
+    alter vlo0 dc = $high
+    alter vlo45 dc = $high
+    alter vlo180 dc = 0
+    alter vlo225 dc = 0
+  end
+  ac dec 50 1meg 10g
+  let f = real(frequency)
+  let points = length(f)
+  let ria = real(v(dia_p) - v(dia_n))
+  let iia = imag(v(dia_p) - v(dia_n))
+  let rib = real(v(dib_p) - v(dib_n))
+  let iib = imag(v(dib_p) - v(dib_n))
+  let ric = real(v(dic_p) - v(dic_n))
+  let iic = imag(v(dic_p) - v(dic_n))
+  let rqa = real(v(dqa_p) - v(dqa_n))
+  let iqa = imag(v(dqa_p) - v(dqa_n))
+  let rqb = real(v(dqb_p) - v(dqb_n))
+  let iqb = imag(v(dqb_p) - v(dqb_n))
+  let rqc = real(v(dqc_p) - v(dqc_n))
+  let iqc = imag(v(dqc_p) - v(dqc_n))
+  let rfia = real(v(fia_p) - v(fia_n))
+  let ifia = imag(v(fia_p) - v(fia_n))
+  let rfib = real(v(fib_p) - v(fib_n))
+  let ifib = imag(v(fib_p) - v(fib_n))
+  let rfic = real(v(fic_p) - v(fic_n))
+  let ific = imag(v(fic_p) - v(fic_n))
+  let rfqa = real(v(fqa_p) - v(fqa_n))
+  let ifqa = imag(v(fqa_p) - v(fqa_n))
+  let rfqb = real(v(fqb_p) - v(fqb_n))
+  let ifqb = imag(v(fqb_p) - v(fqb_n))
+  let rfqc = real(v(fqc_p) - v(fqc_n))
+  let ifqc = imag(v(fqc_p) - v(fqc_n))
+  let rout = real(v(rfp) - v(rfn))
+  let iout = imag(v(rfp) - v(rfn))
+  let k = 0
+  while k < points
+    let s_f = f[k]
+    let s_ria = ria[k]
+    let s_iia = iia[k]
+    let s_rib = rib[k]
+    let s_iib = iib[k]
+    let s_ric = ric[k]
+    let s_iic = iic[k]
+    let s_rqa = rqa[k]
+    let s_iqa = iqa[k]
+    let s_rqb = rqb[k]
+    let s_iqb = iqb[k]
+    let s_rqc = rqc[k]
+    let s_iqc = iqc[k]
+    let s_rfia = rfia[k]
+    let s_ifia = ifia[k]
+    let s_rfib = rfib[k]
+    let s_ifib = ifib[k]
+    let s_rfic = rfic[k]
+    let s_ific = ific[k]
+    let s_rfqa = rfqa[k]
+    let s_ifqa = ifqa[k]
+    let s_rfqb = rfqb[k]
+    let s_ifqb = ifqb[k]
+    let s_rfqc = rfqc[k]
+    let s_ifqc = ifqc[k]
+    let s_rout = rout[k]
+    let s_iout = iout[k]
+    echo hrr_ac $state $&s_f $&s_ria $&s_iia $&s_rib $&s_iib $&s_ric $&s_iic $&s_rqa $&s_iqa $&s_rqb $&s_iqb $&s_rqc $&s_iqc $&s_rout $&s_iout $&s_rfia $&s_ifia $&s_rfib $&s_ifib $&s_rfic $&s_ific $&s_rfqa $&s_ifqa $&s_rfqb $&s_ifqb $&s_rfqc $&s_ifqc
+    let k = k + 1
+  end
+end
+let ac_points = points
+print ac_points
+rusage time
+.endc
+.end
