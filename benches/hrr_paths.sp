@@ -75,16 +75,30 @@ rlo180 slo180 lo180 50
 rlo225 slo225 lo225 50
 rlo270 slo270 lo270 50
 rlo315 slo315 lo315 50
+
+* Followers, networks and their input currents, coupling, driver and load
 xfia vdd 0 rbip rbin fia_p fia_n nb_r choir_follower
 xfib vdd 0 rbip rbin fib_p fib_n nb_r choir_follower
 xfic vdd 0 rbip rbin fic_p fic_n nb_r choir_follower
 xfqa vdd 0 rbqp rbqn fqa_p fqa_n nb_r choir_follower
 xfqb vdd 0 rbqp rbqn fqb_p fqb_n nb_r choir_follower
 xfqc vdd 0 rbqp rbqn fqc_p fqc_n nb_r choir_follower
-xhi 0 fia_p fia_n fib_p fib_n fic_p fic_n gia_p gia_n gib_p gib_n gic_p gic_n
+xhi 0 nia_p nia_n nib_p nib_n nic_p nic_n gia_p gia_n gib_p gib_n gic_p gic_n
 + lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315 choir_hrm
-xhq 0 fqa_p fqa_n fqb_p fqb_n fqc_p fqc_n gqa_p gqa_n gqb_p gqb_n gqc_p gqc_n
+xhq 0 nqa_p nqa_n nqb_p nqb_n nqc_p nqc_n gqa_p gqa_n gqb_p gqb_n gqc_p gqc_n
 + lo90 lo135 lo180 lo225 lo270 lo315 lo0 lo45 choir_hrm
+vsia_p fia_p nia_p 0
+vsia_n fia_n nia_n 0
+vsib_p fib_p nib_p 0
+vsib_n fib_n nib_n 0
+vsic_p fic_p nic_p 0
+vsic_n fic_n nic_n 0
+vsqa_p fqa_p nqa_p 0
+vsqa_n fqa_n nqa_n 0
+vsqb_p fqb_p nqb_p 0
+vsqb_n fqb_n nqb_n 0
+vsqc_p fqc_p nqc_p 0
+vsqc_n fqc_n nqc_n 0
 xci 0 vgdrv_r gia_p gia_n gib_p gib_n gic_p gic_n dia_p dia_n dib_p dib_n dic_p dic_n choir_couple
 xcq 0 vgdrv_r gqa_p gqa_n gqb_p gqb_n gqc_p gqc_n dqa_p dqa_n dqb_p dqb_n dqc_p dqc_n choir_couple
 xdrv 0 vcas_r rfp rfn dia_p dia_n dib_p dib_n dic_p dic_n dqa_p dqa_n dqb_p dqb_n dqc_p dqc_n choir_drv_array
@@ -94,7 +108,18 @@ cload rfp rfn 1p
 cdetp rfp 0 100f
 cdetn rfn 0 100f
 
+* Two followers alone, unloaded: the open-circuit gain, and the output impedance under a current
+vtp tp 0 dc 0.7 ac 0.5
+vtn tn 0 dc 0.7 ac -0.5
+xft vdd 0 tp tn ftp ftn nb_r choir_follower
+vzc zc 0 0.7
+xfz vdd 0 zc zc fzp fzn nb_r choir_follower
+iz fzp fzn dc 0 ac 1
+
 .control
+* One table a sweep, neither broken into pages nor split into blocks of columns
+set width=2000
+set nobreak
 op
 let supply = v(vdd)
 set high = $&supply
@@ -165,7 +190,8 @@ end
 let drv_total_ma = 1000 * $total_ma
 print drv_total_ma
 
-* RF path response from 1 MHz to 10 GHz at every group's follower output and gate and at the output, in two LO states
+* RF path response from 1 MHz to 10 GHz at every group's follower output, network input current and
+* gate, at the output and at the lone followers, in two LO states
 * a quarter period apart: in one of them each group has all its paths on one side.
 foreach state 0 1
   if $state eq 1
@@ -174,7 +200,7 @@ foreach state 0 1
     alter vlo180 dc = 0
     alter vlo225 dc = 0
   end
-  ac dec 50 1meg 10g
+  ac dec 20 1meg 10g
   let f = real(frequency)
   let points = length(f)
   let ria = real(v(dia_p) - v(dia_n))
@@ -203,38 +229,24 @@ foreach state 0 1
   let ifqc = imag(v(fqc_p) - v(fqc_n))
   let rout = real(v(rfp) - v(rfn))
   let iout = imag(v(rfp) - v(rfn))
-  let k = 0
-  while k < points
-    let s_f = f[k]
-    let s_ria = ria[k]
-    let s_iia = iia[k]
-    let s_rib = rib[k]
-    let s_iib = iib[k]
-    let s_ric = ric[k]
-    let s_iic = iic[k]
-    let s_rqa = rqa[k]
-    let s_iqa = iqa[k]
-    let s_rqb = rqb[k]
-    let s_iqb = iqb[k]
-    let s_rqc = rqc[k]
-    let s_iqc = iqc[k]
-    let s_rfia = rfia[k]
-    let s_ifia = ifia[k]
-    let s_rfib = rfib[k]
-    let s_ifib = ifib[k]
-    let s_rfic = rfic[k]
-    let s_ific = ific[k]
-    let s_rfqa = rfqa[k]
-    let s_ifqa = ifqa[k]
-    let s_rfqb = rfqb[k]
-    let s_ifqb = ifqb[k]
-    let s_rfqc = rfqc[k]
-    let s_ifqc = ifqc[k]
-    let s_rout = rout[k]
-    let s_iout = iout[k]
-    echo hrr_ac $state $&s_f $&s_ria $&s_iia $&s_rib $&s_iib $&s_ric $&s_iic $&s_rqa $&s_iqa $&s_rqb $&s_iqb $&s_rqc $&s_iqc $&s_rout $&s_iout $&s_rfia $&s_ifia $&s_rfib $&s_ifib $&s_rfic $&s_ific $&s_rfqa $&s_ifqa $&s_rfqb $&s_ifqb $&s_rfqc $&s_ifqc
-    let k = k + 1
-  end
+  let rsia = real(i(vsia_p) - i(vsia_n)) / 2
+  let isia = imag(i(vsia_p) - i(vsia_n)) / 2
+  let rsib = real(i(vsib_p) - i(vsib_n)) / 2
+  let isib = imag(i(vsib_p) - i(vsib_n)) / 2
+  let rsic = real(i(vsic_p) - i(vsic_n)) / 2
+  let isic = imag(i(vsic_p) - i(vsic_n)) / 2
+  let rsqa = real(i(vsqa_p) - i(vsqa_n)) / 2
+  let isqa = imag(i(vsqa_p) - i(vsqa_n)) / 2
+  let rsqb = real(i(vsqb_p) - i(vsqb_n)) / 2
+  let isqb = imag(i(vsqb_p) - i(vsqb_n)) / 2
+  let rsqc = real(i(vsqc_p) - i(vsqc_n)) / 2
+  let isqc = imag(i(vsqc_p) - i(vsqc_n)) / 2
+  let rgain = real(v(ftp) - v(ftn))
+  let igain = imag(v(ftp) - v(ftn))
+  let rzout = -real(v(fzp) - v(fzn))
+  let izout = -imag(v(fzp) - v(fzn))
+  echo hrr_ac_state $state
+  print f ria iia rib iib ric iic rqa iqa rqb iqb rqc iqc rout iout rfia ifia rfib ifib rfic ific rfqa ifqa rfqb ifqb rfqc ifqc rsia isia rsib isib rsic isic rsqa isqa rsqb isqb rsqc isqc rgain igain rzout izout
 end
 let ac_points = points
 print ac_points

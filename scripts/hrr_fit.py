@@ -12,6 +12,9 @@ NODES = ["ia", "ib", "ic", "qa", "qb", "qc"]
 WEIGHTS = [2, 3, 2]
 UNITS = [5, 7, 5]
 NUMBER = r"([-+0-9.eE]+)"
+AC_COLUMNS = ([f"{part}{node}" for node in NODES for part in "ri"] + ["rout", "iout"]
+              + [f"{part}f{node}" for node in NODES for part in "ri"]
+              + [f"{part}s{node}" for node in NODES for part in "ri"] + ["rgain", "igain", "rzout", "izout"])
 
 
 class FitError(Exception):
@@ -62,16 +65,31 @@ def read_driver(text):
 
 
 def read_ac(text):
-    """AC rows of each static LO state: frequency, then real and imaginary parts of the six gates, the
+    """AC table of each static LO state: frequency, then real and imaginary parts of the six gates, the
     output and the six follower outputs."""
-    states = {}
+    states, state, header = {}, None, False
     for line in text.splitlines():
-        if line.startswith("hrr_ac "):
-            values = [float(word) for word in line.split()[1:]]
-            if len(values) != 28 or not all(math.isfinite(value) for value in values):
-                raise FitError(f"unreadable AC line: {line[:80]!r}")
-            states.setdefault(int(values[0]), []).append(values[1:])
-    if sorted(states) != [0, 1] or min(len(rows) for rows in states.values()) < 100:
+        match = re.match(r"^hrr_ac_state (\d+)\s*$", line)
+        if match:
+            state, header = int(match[1]), False
+            states[state] = []
+            continue
+        if state is None:
+            continue
+        if line.startswith("Index"):
+            if line.split()[1:] != ["frequency", "f", *AC_COLUMNS]:
+                raise FitError(f"unexpected AC columns: {line.split()[1:]}")
+            header = True
+            continue
+        words = line.split()
+        if header and words and words[0].isdigit():
+            values = [float(word) for word in words[2:]]
+            if len(values) != 1 + len(AC_COLUMNS) or not all(math.isfinite(value) for value in values):
+                raise FitError(f"unreadable AC row: {line[:80]!r}")
+            states[state].append(values)
+        elif header and states[state] and not line.startswith("---"):
+            state = None
+    if sorted(states) != [0, 1] or min(len(rows) for rows in states.values()) < 50:
         raise FitError("the AC sweeps of both LO states are incomplete")
     return states
 
@@ -101,28 +119,38 @@ def full_state(channel, group):
 
 
 def responses(states, flo, fbb, driver):
-    """Each group's gain from follower gate to output at each tone: the follower at the baseband, the
-    network and coupling from follower output to driver gate at the tone, and the driver's DC gain
-    shaped by its own response. The baseband reaches RF only behind the networks' switches, so the
-    follower's own output pole stays out of the product."""
-    def gate(state, channel, group, f):
-        return interpolate(states[state], 1 + 2 * (3 * channel + group), f)
+    """Each group's gain from follower gate to output at each tone.
 
-    def follower(state, channel, group, f):
-        return interpolate(states[state], 15 + 2 * (3 * channel + group), f)
+    The baseband reaches RF only behind the networks' switches, so the follower's own output pole
+    stays out of the product: the follower is its open-circuit gain and output impedance at the
+    baseband, loaded by the network's input impedance at the carrier (the group node's impedance
+    there, translated down by the switches). The network and coupling then take the follower's
+    output to the driver gate at each tone, and the driver's DC gain is shaped by its own response.
+    """
+    def column(state, name, f):
+        index = 1 + AC_COLUMNS.index("r" + name)
+        return interpolate(states[state], index, f)
 
     def driver_shape(f):
-        summed = sum(UNITS[group] * gate(0, channel, group, f) for channel in range(2) for group in range(3))
-        return interpolate(states[0], 13, f) / summed
+        summed = sum(UNITS[group] * column(0, NODES[3 * channel + group], f)
+                     for channel in range(2) for group in range(3))
+        return column(0, "out", f) / summed
 
+    open_gain = column(0, "gain", fbb)
+    output_impedance = column(0, "zout", fbb)
+    print(f"hrr_fit: follower open-circuit gain {abs(open_gain):.4f}, output impedance "
+          f"{abs(output_impedance):.1f} ohm differential at {fbb / 1e6:g} MHz")
     reference = driver_shape(states[0][0][0])
+    carrier = tones(flo, fbb)[0][2]
     result = [[[0j] * 3 for _ in range(3)] for _ in range(2)]
     for channel in range(2):
         for group in range(3):
+            node = NODES[3 * channel + group]
             state, sign = full_state(channel, group)
-            baseband = follower(state, channel, group, fbb)
+            load = column(state, "f" + node, carrier) / column(state, "s" + node, carrier)
+            baseband = open_gain * load / (load + output_impedance)
             for tone, (_, _, f) in enumerate(tones(flo, fbb)):
-                network = sign * gate(state, channel, group, f) / follower(state, channel, group, f)
+                network = sign * column(state, node, f) / column(state, "f" + node, f)
                 result[channel][group][tone] = (baseband * network * driver[channel][group]
                                                 * driver_shape(f) / reference)
     return result
