@@ -185,7 +185,7 @@ def main():
         driver = read_driver(paths)
         states = read_ac(paths)
         response = responses(states, args.flo, args.fbb, driver)
-        biquad = read_biquad(texts["biquad_ac"]) if "biquad_ac" in texts else (0.0, 1e12, 0.7071)
+        biquad = read_biquad(texts["biquad_ac"]) if "biquad_ac" in texts else None
     except (OSError, FitError) as error:
         print(f"hrr_fit: {error}")
         return 1
@@ -200,7 +200,11 @@ def main():
             print(f"hrr_fit: {name}{'abc'[group]} path errors {errors} %, driver gain "
                   f"{driver[channel][group]:.4f}, gate to output at the carrier {abs(carrier):.4f} "
                   f"at {math.degrees(cmath.phase(carrier)):.1f} deg")
-    print(f"hrr_fit: biquad {biquad[0]:.3f} dB, f0 {biquad[1] / 1e6:.3f} MHz, Q {biquad[2]:.4f}")
+    if biquad:
+        print(f"hrr_fit: biquad {biquad[0]:.3f} dB, f0 {biquad[1] / 1e6:.3f} MHz, Q {biquad[2]:.4f}")
+    else:
+        biquad = (0.0, 1e15, 0.7071)
+        print("hrr_fit: no biquad run, so the model's carrier leaves out the biquad's gain")
 
     # Write the include that the model reads
     lines = [f"flo = {args.flo!r};", f"fbb = {args.fbb!r};",
