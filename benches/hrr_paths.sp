@@ -1,4 +1,8 @@
 Choir network paths, driver groups and RF-path response for the harmonic model
+* A shunt of 1 Tohm at every node keeps the operating point solvable where a cut path leaves an
+* island between switches that are off
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vden den 0 0
