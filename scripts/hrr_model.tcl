@@ -11,7 +11,7 @@ proc fail {message} {
 proc run {args} {
     if {[catch {exec {*}$args 2>@1} output]} {
         puts $output
-        fail "[lindex $args 0] failed: [lindex $args 1]"
+        fail "[join [lrange $args 0 1]] failed"
     }
     puts $output
     return $output
