@@ -32,13 +32,22 @@ foreach deck $argv {
     puts $out [join [lrange $lines 1 end] "\n"]
     close $out
 
+    # Warnings go to their own file, so that none lands inside a figure's line
     set log [file join $::env(SIGNOFF_DIR) $stem.log]
-    set status [catch {exec ngspice -b $written >$log 2>@1} result]
+    set errors [file join $::env(SIGNOFF_DIR) $stem.err]
+    set status [catch {exec ngspice -b $written >$log 2>$errors} result]
     set channel [open $log]
     set text [read $channel]
     close $channel
+    set channel [open $errors]
+    set warnings [read $channel]
+    close $channel
     puts -nonewline $text
+    puts -nonewline $warnings
     if {$status} { fail "ngspice failed on $deck: $result" }
+    foreach line [split $warnings "\n"] {
+        if {[regexp -nocase {^\s*error\M} $line]} { fail "ngspice reported an error on $deck: $line" }
+    }
 
     set printed 0
     foreach line [split $text "\n"] {
