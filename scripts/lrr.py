@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+"""LRR of one corner and seed: block runs, fit, trim loop model in Icarus."""
+
+import cmath
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "choir_trim_loop.sv"
+LOGIC = ROOT / "rtl" / "choir_trim.sv"
+FULL_SCALE = 0.3
+CODES = (0, 1, 2, 4, 8, 16, 32, 33)
+GROUPS = ("ia", "ib", "ic", "qa", "qb", "qc")
+
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+INDEXED = re.compile(r"^(net \w+ \d+|held \d+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class Failure(Exception):
+    pass
+
+
+def run_deck(deck, parameters, directory, header, netlist):
+    """Run one deck behind the run's models and cells, and return what it printed."""
+    lines = deck.read_text().replace("ROOT/", f"{ROOT}/").splitlines()
+    written = directory / f"{deck.stem}.sp"
+    body = [lines[0], f".include {header}", f".include {netlist}"]
+    body += [f".param {name}={value}" for name, value in parameters.items()]
+    written.write_text("\n".join(body + lines[1:]) + "\n")
+
+    print(f"lrr: running {deck.name}", flush=True)
+    log = directory / f"{deck.stem}.log"
+    with log.open("w") as output:
+        status = subprocess.run(["ngspice", "-b", str(written)], stdout=output,
+                                stderr=subprocess.STDOUT, cwd=directory).returncode
+    text = log.read_text(errors="replace")
+    if status != 0:
+        raise Failure(f"ngspice stopped with status {status} on {deck.name} (see {log})")
+
+    figures = {}
+    seconds = 0.0
+    for line in text.splitlines():
+        if re.match(r"^\s*error\b", line, re.IGNORECASE):
+            raise Failure(f"ngspice reported an error on {deck.name}: {line.strip()}")
+        if line.strip().startswith("meas") and line.strip().endswith("failed!"):
+            raise Failure(f"a measure failed on {deck.name}: {line.strip()}")
+        match = INDEXED.match(line.strip()) or FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+        time = re.match(r"^Total analysis time \(seconds\) = (\S+)", line)
+        if time:
+            seconds = float(time.group(1))
+    if not figures:
+        raise Failure(f"{deck.name} printed no figure")
+    print(f"lrr: {deck.name} took {seconds:.1f} s of analysis", flush=True)
+    return figures, seconds
+
+
+def need(figures, name, deck):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise Failure(f"{deck} printed no {name}")
+    return figures[name]
+
+
+def fit(top, detector, comparator):
+    """Turn the block runs into the model's parameters."""
+    net = {(group, code): need(top, f"net {group} {code}", "lrr_top") for group in GROUPS
+           for code in CODES}
+
+    # Network offsets with every code bit low, and each bit's step, in mV
+    parameters = {}
+    for group in GROUPS:
+        parameters[f"base_{group}"] = net[group, 0]
+        for bit in range(6):
+            parameters[f"step_{group}_{bit}"] = net[group, 1 << bit] - net[group, 0]
+
+    # Superposition of the bits must hold, or the model's DAC is wrong
+    worst = 0.0
+    for group in GROUPS:
+        for code in (32, 33):
+            built = net[group, 0] + sum(parameters[f"step_{group}_{bit}"]
+                                        for bit in range(6) if code >> bit & 1)
+            worst = max(worst, abs(built - net[group, code]))
+    lsb = abs(parameters["step_ib_0"])
+    print(f"fit: DAC LSB at the I networks {lsb:.3f} mV, superposition error {worst:.4f} mV")
+    if worst > 0.1 * lsb:
+        raise Failure(f"DAC bits do not add up: {worst:.4f} mV against an LSB of {lsb:.3f} mV")
+
+    # Path from the networks to rfp - rfn at fLO: the centre group's current-driven path over its
+    # source resistance, with groups a and c at 45 degrees on either side, and the staircase's
+    # fundamental (4/pi of a square wave). Q runs 90 degrees behind I.
+    spread = 1 + 10 / 7 * math.cos(math.pi / 4)
+    paths = {}
+    for channel in ("i", "q"):
+        path = complex(need(top, f"path_{channel}_re", "lrr_top"),
+                       need(top, f"path_{channel}_im", "lrr_top"))
+        source = need(top, f"source_{channel}", "lrr_top")
+        paths[channel] = 4 / math.pi * spread * path / source
+    paths["q"] *= cmath.exp(-0.5j * math.pi)
+    for channel, path in paths.items():
+        parameters[f"path_{channel}_gain"] = abs(path)
+        parameters[f"path_{channel}_lag_deg"] = -math.degrees(cmath.phase(path))
+        print(f"fit: path {channel.upper()} {abs(path):.3f} V/V, lag "
+              f"{-math.degrees(cmath.phase(path)):.1f} deg after the lo0 fundamental")
+
+    # Full-scale carrier at the networks
+    parameters["carrier_i_v"] = FULL_SCALE * need(top, "bb_gain_i", "lrr_top")
+    parameters["carrier_q_v"] = FULL_SCALE * need(top, "bb_gain_q", "lrr_top")
+
+    # Detector: cosine and sine parts of each set, axis, conversion to A - B, offsets
+    held = [need(detector, f"held {k}", "lrr_det") for k in range(11)]
+    stage_gain, lag, peak = held[8], held[9], held[10]
+    if peak <= 0 or stage_gain <= 0:
+        raise Failure("the detector's tone or stage gain is missing")
+    for name, first, frame in (("i", 0, 0.0), ("q", 4, 90.0)):
+        cosine = (held[first] - held[first + 2]) / 2
+        direct = (held[first] + held[first + 2]) / 2
+        sine = held[first + 1] - direct
+        swapped = held[first + 3] + cosine
+        axis = math.degrees(math.atan2(sine, cosine)) + lag + frame
+        gain = stage_gain * math.hypot(cosine, sine) / peak
+        parameters[f"axis_{name}_deg"] = axis
+        parameters[f"det_{name}_gain"] = gain
+        parameters[f"det_{name}_offset_direct_mv"] = 1000 * stage_gain * direct
+        parameters[f"det_{name}_offset_swapped_mv"] = 1000 * stage_gain * swapped
+        print(f"fit: detector {name.upper()} axis {axis:.1f} deg, gain {20 * math.log10(gain):.1f} dB, "
+              f"offsets {1000 * stage_gain * direct:.2f} and {1000 * stage_gain * swapped:.2f} mV")
+    parameters["detector_level_v"] = need(top, "detector_level", "lrr_top")
+    parameters["comparator_offset_mv"] = need(comparator, "comparator_offset_mv", "mm_comparator")
+    return parameters
+
+
+def write_parameters(parameters, path, corner, seed):
+    lines = [f"// Trim loop parameters at {corner}, seed {seed}, written by scripts/lrr.py"]
+    lines += [f"localparam real {name} = {value:.9e};" for name, value in sorted(parameters.items())]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(directory):
+    image = directory / "choir_trim_loop.vvp"
+    print("lrr: compiling the model with choir_trim", flush=True)
+    compile_run = subprocess.run(["iverilog", "-g2012", "-I", str(directory), "-o", str(image),
+                                  str(MODEL), str(LOGIC)], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise Failure("iverilog failed:\n" + compile_run.stdout + compile_run.stderr)
+    print("lrr: running the model", flush=True)
+    model_run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+                               timeout=600)
+    log = model_run.stdout + model_run.stderr
+    (directory / "choir_trim_loop.log").write_text(log)
+    if model_run.returncode != 0 or "ERROR" in log:
+        raise Failure("the model run failed:\n" + log)
+    return log
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in os.environ:
+            raise Failure(f"{name} is not set")
+    directory = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    seed = os.environ.get("SIGNOFF_SEED", "none")
+    benches = ROOT / "benches"
+
+    # Block runs: the whole IP's operating point, the comparator at its level, the detector alone
+    top, seconds_top = run_deck(benches / "lrr_top.sp", {}, directory, header, netlist)
+    level = {"detector_level": need(top, "detector_level", "lrr_top")}
+    comparator, seconds_comparator = run_deck(benches / "mm_comparator.sp", level, directory,
+                                              header, netlist)
+    detector, seconds_detector = run_deck(benches / "lrr_det.sp", {}, directory, header, netlist)
+
+    # Fit and model
+    parameters = fit(top, detector, comparator)
+    write_parameters(parameters, directory / "lrr_parameters.svh", corner, seed)
+    log = run_model(directory)
+    print(log, end="")
+
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    for name in ("lrr_db", "lrr_untrimmed_db"):
+        if name not in figures or not math.isfinite(figures[name]):
+            raise Failure(f"the model printed no {name}")
+    print(f"Total analysis time (seconds) = {seconds_top + seconds_comparator + seconds_detector}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (Failure, subprocess.TimeoutExpired, OSError) as error:
+        print(f"lrr: {error}")
+        sys.exit(1)

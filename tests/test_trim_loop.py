@@ -1,0 +1,110 @@
+"""Trim loop model: the DR5 case, the detector axes at the band edges, and the logic bench."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "choir_trim_loop.sv"
+LOGIC = ROOT / "rtl" / "choir_trim.sv"
+GROUPS = ("ia", "ib", "ic", "qa", "qb", "qc")
+
+
+def plant(lsb_mv, null_i, null_q, lag_i, axis_error_deg=0.0, comparator_offset_mv=0.0,
+          carrier_v=0.3):
+    """Parameters of an ideal plant: equal groups, binary bits, unit path gains."""
+    parameters = {}
+    for group in GROUPS:
+        null = null_i if group.startswith("i") else null_q
+        parameters[f"base_{group}"] = -lsb_mv * null
+        for bit in range(6):
+            parameters[f"step_{group}_{bit}"] = lsb_mv * 2 ** bit
+    parameters.update(
+        path_i_gain=1.0, path_q_gain=1.0, path_i_lag_deg=lag_i, path_q_lag_deg=lag_i + 90.0,
+        carrier_i_v=carrier_v, carrier_q_v=carrier_v,
+        axis_i_deg=lag_i + axis_error_deg, axis_q_deg=lag_i + 90.0 + axis_error_deg,
+        det_i_gain=30.0, det_q_gain=30.0,
+        det_i_offset_direct_mv=0.0, det_i_offset_swapped_mv=0.0,
+        det_q_offset_direct_mv=0.0, det_q_offset_swapped_mv=0.0,
+        detector_level_v=0.7, comparator_offset_mv=comparator_offset_mv)
+    return parameters
+
+
+def run_model(parameters, folder):
+    """Write the parameter file that the fit would write, then run the model with choir_trim."""
+    lines = [f"localparam real {name} = {value:.9e};" for name, value in sorted(parameters.items())]
+    (folder / "lrr_parameters.svh").write_text("\n".join(lines) + "\n")
+    image = folder / "choir_trim_loop.vvp"
+    print("compiling the model with choir_trim")
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), str(MODEL),
+                    str(LOGIC)], check=True)
+    print("running the model")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    print(run.stdout)
+    assert run.returncode == 0 and "ERROR" not in run.stdout
+    figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", run.stdout, re.MULTILINE))
+    codes = re.search(r"codes (\d+) (\d+) after trim", run.stdout)
+    assert codes, "the model printed no codes"
+    return {name: float(value) for name, value in figures.items()}, tuple(map(int, codes.groups()))
+
+
+def test_dr5_residual(tmp_path):
+    # Both axes 0.97 LSB above a code, no comparator offset, the LSB 9 % above 1.1 mV as at
+    # slow_cold: the sign-only search stops at the code below, leaving 0.97 LSB on each axis.
+    lsb = 1.1 * 1.09
+    figures, codes = run_model(plant(lsb, 20.97, 40.97, lag_i=40.0), tmp_path)
+    assert codes == (20, 40)
+    expected = 20 * math.log10(300.0 / (math.sqrt(2) * 0.97 * lsb))
+    print(f"LRR {figures['lrr_db']:.2f} dB, expected {expected:.2f} dB")
+    assert figures["lrr_db"] == pytest.approx(expected, abs=0.01)
+    assert figures["lrr_db"] >= 40.0
+
+
+def recorded_axes():
+    """Detector axes at 432 and 864 MHz from runs/long.txt; without it, the 600 MHz axes."""
+    long_runs = ROOT / "runs" / "long.txt"
+    if long_runs.exists():
+        axes = [float(value) for value in
+                re.findall(r"axis_[iq]_deg\s*=\s*([-+0-9.eE]+)", long_runs.read_text())]
+        if axes:
+            print(f"band-edge axes from runs/long.txt: {axes}")
+            return axes
+    readme = (ROOT / "README.md").read_text()
+    row = re.search(r"^\| detector axis.*\| det_axis \|(.*)$", readme, re.MULTILINE)
+    assert row, "no detector axis recorded"
+    axes = [float(value) for value in re.findall(r"[-+]?\d+\.\d+", row.group(1))]
+    print(f"runs/long.txt holds no band-edge axis, so the 600 MHz axes are used: {axes}")
+    return axes
+
+
+@pytest.mark.parametrize("lag_error_deg", [-20.0, 20.0])
+def test_band_edge_axes(tmp_path, lag_error_deg):
+    # Each recorded axis with the leak's direction 30 degrees to either side, from an untrimmed
+    # leak near the end of the DAC's range on both axes: two passes must reach 40 dB
+    for index, axis in enumerate(recorded_axes()):
+        folder = tmp_path / f"axis{index}"
+        folder.mkdir()
+        lag = axis + lag_error_deg
+        figures, codes = run_model(plant(1.1, 57.3, 8.6, lag_i=lag, axis_error_deg=-lag_error_deg,
+                                         comparator_offset_mv=2.0), folder)
+        print(f"axis {axis} deg, leak at {lag} deg: codes {codes}, LRR {figures['lrr_db']:.1f} dB")
+        assert figures["lrr_db"] >= 40.0
+
+
+def test_logic_bench(tmp_path):
+    # The logic bench around the model passes and leaves no output unknown
+    image = tmp_path / "logic_bench.vvp"
+    sources = [LOGIC, MODEL, ROOT / "tests" / "logic" / "logic_bench.sv"]
+    print("compiling the logic bench")
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-DCHOIR_PLANT_ONLY", "-o", str(image),
+                    *map(str, sources)], check=True)
+    print("running the logic bench")
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    for line in run.stdout.splitlines():
+        if not line.startswith("  ok"):
+            print(line)
+    assert re.search(r"^failures = 0$", run.stdout, re.MULTILINE)
+    assert re.search(r"^unknown_outputs = 0$", run.stdout, re.MULTILINE)
