@@ -3,9 +3,11 @@ Choir detector alone: its axis, conversion and offsets for the LRR model
 .param flo = 600e6
 .param tlo = {1/flo}
 .param amp = 10m
-.param tstep = 30n
+.param tstep = 15n
 
-* The steps' length is also written in the control section, 30 ns and eight steps
+* The sampling capacitors settle within 0.1 % in 15 ns a step (30 ns steps moved the axis by
+* 0.13 deg). The gain stages take far longer, so the run reads the sampled difference and takes
+* the stages' gain from their operating point. The control section repeats the 15 ns.
 
 vdd vdd 0 {vdd}
 
@@ -66,14 +68,14 @@ iinn 0 xdut.mn dc 0 ac 1u 180
 * constant plot
 setplot const
 let held = vector(11) * 0
-let tstep = 30e-9
+let tstep = 15e-9
 let flo = 600e6
 ac lin 1 10k 10k
 let held[8] = abs((v(xdut.lpp) - v(xdut.lpn)) / (v(xdut.mp) - v(xdut.mn)))
 alter @iinp[acmag] = 0
 alter @iinn[acmag] = 0
 
-tran 10p 240n 0 40p
+tran 10p 120n 0 40p
 
 * Sampled difference over the last LO period of each step
 let half = v(vdd)[0] / 2
@@ -93,7 +95,7 @@ let tone_rf = v(rfp) - v(rfn)
 meas tran t_src when tone_src=0 rise=8
 meas tran t_rf when tone_rf=0 rise=8
 let lag_deg = (t_rf - t_src) * $&flo * 360
-meas tran rf_peak max tone_rf from=5n to=25n
+meas tran rf_peak max tone_rf from=5n to=14n
 let held[9] = lag_deg
 let held[10] = rf_peak
 

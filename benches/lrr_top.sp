@@ -2,6 +2,9 @@ Choir trim path at the whole IP's operating point, for the LRR model
 .include ROOT/spice/choir_analog.spice
 
 * Supply, reference, baseband at its common mode behind 500 ohm
+* A shunt of 1e12 ohm at every node keeps the floating nodes of the idle detector and dummies
+* from a singular matrix; it moved no network offset by 1 uV and saved a quarter of the run
+.option rshunt=1e12
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iiref vref iref 20u
@@ -14,16 +17,23 @@ rbin bbin bbi_n 500
 rbqp bbqp bbq_p 500
 rbqn bbqn bbq_n 500
 
-* LO frozen in a legal state through 50 ohm
-vhigh high 0 {vdd}
-rlo0 0 lo0 50
-rlo45 0 lo45 50
-rlo90 0 lo90 50
-rlo135 0 lo135 50
-rlo180 high lo180 50
-rlo225 high lo225 50
-rlo270 high lo270 50
-rlo315 high lo315 50
+* LO frozen in a legal state through 50 ohm, lo180 to lo315 high as in the operating-point bench
+vlo0 los0 0 0
+vlo45 los45 0 0
+vlo90 los90 0 0
+vlo135 los135 0 0
+vlo180 los180 0 {vdd}
+vlo225 los225 0 {vdd}
+vlo270 los270 0 {vdd}
+vlo315 los315 0 {vdd}
+rlo0 los0 lo0 50
+rlo45 los45 lo45 50
+rlo90 los90 lo90 50
+rlo135 los135 lo135 50
+rlo180 los180 lo180 50
+rlo225 los225 lo225 50
+rlo270 los270 lo270 50
+rlo315 los315 lo315 50
 
 * Transmit, bandwidth code 0, the logic's outputs as sources
 ven en 0 {vdd}
@@ -103,41 +113,60 @@ foreach bit 0 1 2 3 4
   alter vcq$bit dc = 0
 end
 
-* Path from each centre group node to rfp - rfn at fLO, per ampere, and the node's source
-* resistance at 1 MHz, where the coupling capacitors are open
+* Each channel's centre group alone conducts, with all its paths direct (I: lo315 to lo90 high,
+* Q: lo45 to lo180 high). In the operating-point state some paths of a group are direct and some
+* crossed, which short the follower pair through the network and read 1.5 dB less baseband gain.
+* Per channel: the path from the centre group node to rfp - rfn at fLO per ampere, the node's
+* source resistance at 1 MHz, where the coupling capacitors are open, and the baseband gain to
+* the centre network at fBB for the full-scale carrier.
+foreach phase 0 45 90 315
+  alter vlo$phase dc = $high
+end
+foreach phase 135 180 225 270
+  alter vlo$phase dc = 0
+end
 alter @iacip[acmag] = 0.5
 alter @iacin[acmag] = 0.5
 alter @iacin[acphase] = 180
-ac lin 2 1e6 600e6
-let path[0] = real(v(rfp)[1] - v(rfn)[1])
-let path[1] = imag(v(rfp)[1] - v(rfn)[1])
-let path[2] = real(v(xdut.gib_p)[1] - v(xdut.gib_n)[1])
-let path[3] = imag(v(xdut.gib_p)[1] - v(xdut.gib_n)[1])
-let path[8] = abs(v(xdut.gib_p)[0] - v(xdut.gib_n)[0])
+ac lin 1 600e6 600e6
+let path[0] = real(v(rfp) - v(rfn))
+let path[1] = imag(v(rfp) - v(rfn))
+let path[2] = real(v(xdut.gib_p) - v(xdut.gib_n))
+let path[3] = imag(v(xdut.gib_p) - v(xdut.gib_n))
+ac lin 1 1e6 1e6
+let path[8] = abs(v(xdut.gib_p) - v(xdut.gib_n))
 alter @iacip[acmag] = 0
 alter @iacin[acmag] = 0
-alter @iacqp[acmag] = 0.5
-alter @iacqn[acmag] = 0.5
-alter @iacqn[acphase] = 180
-ac lin 2 1e6 600e6
-let path[4] = real(v(rfp)[1] - v(rfn)[1])
-let path[5] = imag(v(rfp)[1] - v(rfn)[1])
-let path[6] = real(v(xdut.gqb_p)[1] - v(xdut.gqb_n)[1])
-let path[7] = imag(v(xdut.gqb_p)[1] - v(xdut.gqb_n)[1])
-let path[9] = abs(v(xdut.gqb_p)[0] - v(xdut.gqb_n)[0])
-alter @iacqp[acmag] = 0
-alter @iacqn[acmag] = 0
-
-* Baseband gain to the centre networks at fBB, for the full-scale carrier; the channels are
-* apart, so both run at once
 alter @vbip[acmag] = 0.5
 alter @vbin[acmag] = 0.5
 alter @vbin[acphase] = 180
+ac lin 1 10e6 10e6
+let gain[0] = abs(v(xdut.fib_p) - v(xdut.fib_n))
+alter @vbip[acmag] = 0
+alter @vbin[acmag] = 0
+
+foreach phase 135 180
+  alter vlo$phase dc = $high
+end
+foreach phase 0 315
+  alter vlo$phase dc = 0
+end
+alter @iacqp[acmag] = 0.5
+alter @iacqn[acmag] = 0.5
+alter @iacqn[acphase] = 180
+ac lin 1 600e6 600e6
+let path[4] = real(v(rfp) - v(rfn))
+let path[5] = imag(v(rfp) - v(rfn))
+let path[6] = real(v(xdut.gqb_p) - v(xdut.gqb_n))
+let path[7] = imag(v(xdut.gqb_p) - v(xdut.gqb_n))
+ac lin 1 1e6 1e6
+let path[9] = abs(v(xdut.gqb_p) - v(xdut.gqb_n))
+alter @iacqp[acmag] = 0
+alter @iacqn[acmag] = 0
 alter @vbqp[acmag] = 0.5
 alter @vbqn[acmag] = 0.5
 alter @vbqn[acphase] = 180
 ac lin 1 10e6 10e6
-let gain[0] = abs(v(xdut.fib_p) - v(xdut.fib_n))
 let gain[1] = abs(v(xdut.fqb_p) - v(xdut.fqb_n))
 
 * Trim mode: the detector's output level, the comparator's input common mode
