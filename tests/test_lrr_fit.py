@@ -1,0 +1,105 @@
+"""Fit of the trim loop parameters from block runs, and the run of a failing deck."""
+
+import math
+import shutil
+
+import pytest
+
+from conftest import ROOT
+
+import importlib.util
+
+SPEC = importlib.util.spec_from_file_location("lrr", ROOT / "scripts" / "lrr.py")
+lrr = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lrr)
+
+
+def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3, -0.2e-3)):
+    """Figures that the three decks would print for a known plant."""
+    top = {}
+    for group in lrr.GROUPS:
+        base = -20.0 if group.startswith("i") else -12.0
+        for code in lrr.CODES:
+            top[f"net {group} {code}"] = base + step_mv * code
+    top.update(path_i_re=100.0, path_i_im=-100.0, path_q_re=100.0, path_q_im=-100.0,
+               source_i=1000.0, source_q=500.0, bb_gain_i=0.9, bb_gain_q=0.8,
+               detector_level=0.75)
+
+    # Held differences: direct steps at 0, 90 and 180 deg of tone delay, then 0 swapped
+    amplitude, stage_gain, peak = 4e-3, 50.0, 10e-3
+    direct, swapped = offsets
+    held = []
+    for axis, frame in ((axis_i, 0.0), (axis_q, 90.0)):
+        relative = math.radians(axis - frame - lag)
+        held += [direct + amplitude * math.cos(math.radians(phase) - relative) for phase in (0, 90, 180)]
+        held.append(swapped - amplitude * math.cos(-relative))
+    held += [stage_gain, lag, peak]
+    detector = {f"held {k}": value for k, value in enumerate(held)}
+    return top, detector, {"comparator_offset_mv": -3.5}
+
+
+def test_known_plant():
+    print("fitting a plant with known axes, gains and offsets")
+    parameters = lrr.fit(*block_runs())
+    assert parameters["axis_i_deg"] == pytest.approx(40.0, abs=1e-9)
+    assert parameters["axis_q_deg"] == pytest.approx(130.0, abs=1e-9)
+    assert parameters["det_i_gain"] == pytest.approx(20.0)
+    assert parameters["det_q_gain"] == pytest.approx(20.0)
+    assert parameters["det_i_offset_direct_mv"] == pytest.approx(5.0)
+    assert parameters["det_i_offset_swapped_mv"] == pytest.approx(-10.0)
+    assert parameters["det_q_offset_swapped_mv"] == pytest.approx(-10.0)
+    spread = 1 + 10 / 7 * math.cos(math.pi / 4)
+    assert parameters["path_i_gain"] == pytest.approx(4 / math.pi * spread * math.sqrt(2) * 0.1)
+    assert parameters["path_q_gain"] == pytest.approx(2 * parameters["path_i_gain"])
+    assert parameters["path_i_lag_deg"] == pytest.approx(45.0)
+    assert parameters["path_q_lag_deg"] == pytest.approx(135.0)
+    assert parameters["carrier_i_v"] == pytest.approx(0.27)
+    assert parameters["carrier_q_v"] == pytest.approx(0.24)
+    assert parameters["step_ib_3"] == pytest.approx(6.4)
+    assert parameters["base_qc"] == pytest.approx(-12.0)
+    assert parameters["comparator_offset_mv"] == -3.5
+
+
+def test_axes_in_every_quadrant():
+    # Unequal axes in both sets, one past 180 deg, so a swapped sine or cosine shows
+    for axis_i, axis_q in ((-70.0, 95.0), (170.0, 300.0)):
+        print(f"fitting axes {axis_i} and {axis_q} deg")
+        parameters = lrr.fit(*block_runs(axis_i=axis_i, axis_q=axis_q))
+        assert math.cos(math.radians(parameters["axis_i_deg"] - axis_i)) == pytest.approx(1.0)
+        assert math.cos(math.radians(parameters["axis_q_deg"] - axis_q)) == pytest.approx(1.0)
+
+
+def test_missing_figure_fails():
+    top, detector, comparator = block_runs()
+    del top["net qa 16"]
+    with pytest.raises(lrr.Failure, match="net qa 16"):
+        lrr.fit(top, detector, comparator)
+    top, detector, comparator = block_runs()
+    with pytest.raises(lrr.Failure, match="comparator_offset_mv"):
+        lrr.fit(top, detector, {})
+
+
+def test_garbled_figure_fails():
+    top, detector, comparator = block_runs()
+    detector["held 5"] = float("nan")
+    with pytest.raises(lrr.Failure, match="held 5"):
+        lrr.fit(top, detector, comparator)
+
+
+def test_bits_that_do_not_add_up_fail():
+    top, detector, comparator = block_runs()
+    top["net ib 33"] += 0.5
+    with pytest.raises(lrr.Failure, match="do not add up"):
+        lrr.fit(top, detector, comparator)
+
+
+@pytest.mark.parametrize("deck", ["unknown_cell.sp", "silent.sp"])
+def test_failing_deck(tmp_path, deck):
+    # A deck that ngspice rejects, or one that prints no figure, stops the run
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "header.spice").write_text("* no models\n")
+    (tmp_path / "cells.spice").write_text("* no cells\n")
+    with pytest.raises(lrr.Failure):
+        lrr.run_deck(ROOT / "tests" / "cases" / "chain" / deck, {}, tmp_path,
+                     tmp_path / "header.spice", tmp_path / "cells.spice")
