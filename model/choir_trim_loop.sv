@@ -40,20 +40,9 @@ module choir_trim_plant (
 
     real held_a = 0.7, held_b = 0.7;
 
-    initial begin
-        for (int g = 0; g < 6; g++) base_mv[g] = 0.0;
-        for (int s = 0; s < 36; s++) step_mv[s] = 0.0;
-        for (int c = 0; c < 2; c++) begin
-            path_gain[c] = 1.0;
-            path_lag_deg[c] = 90.0 * c;
-            carrier_v[c] = 0.3;
-            axis_deg[c] = 90.0 * c;
-            det_gain[c] = 10.0;
-            det_offset_direct_mv[c] = 0.0;
-            det_offset_swapped_mv[c] = 0.0;
-        end
-        cmp = 1'b0;
-    end
+    // The bench around the plant sets every parameter at time zero; none has a default here,
+    // because two initial blocks at time zero run in no fixed order
+    initial cmp = 1'b0;
 
     // v = base + sum of the steps of the bits that are set
     function automatic real network_mv(input int group, input logic [5:0] code);

@@ -72,6 +72,8 @@ module logic_bench;
         plant.path_gain[1] = 1.0;
         plant.path_lag_deg[0] = 35.0;
         plant.path_lag_deg[1] = 125.0;
+        plant.carrier_v[0] = 0.3;
+        plant.carrier_v[1] = 0.3;
         plant.axis_deg[0] = 35.0 + axis_error_deg;
         plant.axis_deg[1] = 125.0 + axis_error_deg;
         plant.det_gain[0] = 30.0;
