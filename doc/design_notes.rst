@@ -611,3 +611,62 @@ CI over its time
    by at most 0.016 dB and the offsets by at most 0.006 mV at tt, slow_cold and fast_hot. Those runs
    took 781 to 816 CPU s against 974 to 1000 s in the CI check run, which ran beside seven others, so
    the saving is smaller than that comparison suggests.
+
+Model
+-----
+
+The real-number model (``model/choir_rf.sv`` for the signal path, ``model/choir_trim_loop.sv`` for
+the trim loop around ``choir_trim``) takes every parameter from block runs at the corner and seed of
+its own run. Its figures are model figures fitted to schematic block runs.
+
+Carrier through the followers in the static AC
+   The first model read -14.2 dBm against -9.96 dBm on ``tx`` at tt. Its AC run drove the follower
+   gates at RF, so the follower's own output pole (about 415 MHz with the network) sat in the
+   carrier's path, where in operation the follower carries only the baseband. The network and
+   coupling are now taken as driver gate over follower output at each tone, and the follower at
+   the baseband.
+
+Follower loaded by the network
+   The model then read 1.26 dB high at tt and 1.09 dB at slow_cold. At baseband the follower's
+   output impedance (about 450 ohm differential) is loaded by the network's input impedance, the
+   group node's RF impedance translated down by the switches, which the static AC left out. The
+   fit now takes open-circuit gain and output impedance from lone followers and the network's input
+   impedance at the carrier from sense sources, and ``agree`` reads 0.55, 0.43 and 0.75 dB at tt,
+   slow_cold and fast_hot against the model_agreement row's 1 dB.
+
+Operating points of a cut network
+   With the centre path cut (the planted fault), the island between off switches defeated gmin and
+   source stepping, and ngspice ran past 5 minutes in a transient operating point. The block decks
+   of the model carry ``.option rshunt=1e12``. No figure moved by more than 1 uV or 0.01 dB.
+
+Model HRR against the transistors
+   ``hrr_mc`` reads HRR3 68.8 to 77.8 dB and HRR5 79.6 to 88.1 dB over 20 seeds at tt, and 72.9 and
+   84.3 dB without mismatch, where ``tx`` reads 53.8 and 72.9 dB on transistors and ``make mc``
+   53.4 to 54.3 and 71.6 to 73.0 dB over five seeds. The model carries the path and group
+   mismatch and the linear poles, but not what sets the transistors' own HRR3: LO edges against
+   the switch thresholds, switching charge, the followers' 2fLO and the driver's third-order term
+   are the candidates. Its mismatch term stays at least 15 dB below that residue, which would move
+   HRR3 by at most 1.4 dB, in line with the 0.9 dB spread of the five transistor seeds. The same
+   seed draws differently in another circuit, so the model's seeds cannot be matched to those of
+   ``runs/mc.txt`` one by one.
+
+LRR after trim short of 40 dB
+   ``lrr`` reads 31.0 dB at slow_cold (seed 17, and 3 of 20 seeds under 40 dB), 37.0 dB at tt and
+   37.1 dB at fast_hot on 12 seeds (model, ``signoff sim``). Three causes were found. The DAC LSB at
+   the networks is 0.62 to 0.68 mV at slow_cold, so its range of about +-20 mV misses untrimmed
+   offsets of up to -27 mV, and the codes stop at 63. A code's leak reaches rfp/rfn 65 to 69 deg after
+   the lo0 fundamental, because of the group-node pole (about 41 deg at 600 MHz) and the output pole,
+   while the detector's I axis sits at 36 to 45 deg, so each pass leaves about tan^2 of the 21 to
+   32 deg error on the other axis. And the mixer's direct and swapped offsets differ by up to 13 mV
+   at A - B, about one LSB at the output, which no row covers. On the model, a third pass in
+   ``choir_trim`` takes tt seed 2 from 37.0 to 55.1 dB, and the detector sets one LO phase later
+   to 52.1 dB. Both change the design and are not applied yet.
+
+Trim logic through the stock flow
+   With 0.1 ns of clock uncertainty on hold as well as setup and a 0.2 ns hold margin, the clock
+   tree step found 86 hold misses (worst -0.37 ns at the fast corner) and hold repair stopped at its
+   buffer limit (RSZ-0060). Hold compares one edge, so the uncertainty is now 0.2 ns for setup and
+   0.05 ns for hold, with a 0.15 ns hold margin, and hold slack reads 0.144 ns at the fast corner.
+   The platform's tracks miss the cells' pin grid, and pin access took most of the routing time.
+   Tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a 0.3 layer adjustment took the
+   flow from 319 to about 170 s with the same slack within 0.02 ns (``flow``, routed layout).

@@ -40,6 +40,7 @@ set dir $::env(SIGNOFF_DIR)
 # Simulate the blocks. Each deck runs behind its title line with the run's models and cells; ngspice's
 # warnings go to a file of their own, because on one stream they break the lines that the fit reads.
 set logs {}
+set analysis 0.0
 foreach deck $decks {
     if {[catch {open $deck} channel]} { fail "cannot read $deck" }
     set lines [split [read $channel] "\n"]
@@ -65,6 +66,7 @@ foreach deck $decks {
             if {[regexp -nocase {^\s*error\M} $line]} { fail "ngspice reported an error on $deck: $line" }
             if {[regexp {^Total analysis time \(seconds\) = (\S+)} $line -> seconds]} {
                 puts "hrr_model: $stem took $seconds s"
+                set analysis [expr {$analysis + $seconds}]
             }
         }
     }
@@ -92,3 +94,6 @@ if {$transistors} {
     close $channel
     run python3 scripts/agree_error.py --flo $flo --fbb $fbb --model $model [lindex $logs end]
 }
+
+# Analysis time of all decks, for the run-time table
+puts "Total analysis time (seconds) = $analysis"
