@@ -50,8 +50,10 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
        13 to 21 % of trims.
      - LRR row
      - LSB 1.1 mV at the networks (0.6 uA differential), range +-35 mV.
-     - ``mm_trimdac`` measures the LSB; the model case with both axes 0.97 LSB above a code is not
-       built yet.
+     - ``mm_trimdac`` measures the LSB, 1.2 mV at tt but 0.62 to 0.68 mV at slow_cold (``lrr``). The
+       model case with both axes 0.97 LSB above a code and no comparator offset
+       (``tests/test_trim_loop.py``) ends at codes 20 and 40 with 45.2 dB (model). ``lrr`` misses at
+       slow_cold, partly through the DAC range there (design notes, LRR after trim short of 40 dB).
    * - DR6
      - A CMFB in every transconductor doubles the loop gain on a shared node, a bench that breaks
        one loop reads T/(1+T), and integrating loops with offsets wind one cell's loads off.
@@ -78,7 +80,9 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
        caught.
      - Fault check
      - Drop the whole 3-unit centre path of one group node.
-     - Not built yet: the fault needs the model and ``hrr_mc``.
+     - The ``[[fault]]`` ``tests/faults/hrr_centre_path_open.patch`` opens group a's centre path in
+       both networks, and ``hrr_mc`` then reads HRR3 31.8 and 31.9 dB on two seeds at tt (model),
+       under the row's 40 dB.
    * - R1
      - No bench takes a trim decision on transistors, so a reversed comparator or stuck order
        switches pass every row while both codes run to an end of their range (LRR near 14 dB).
