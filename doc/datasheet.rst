@@ -167,10 +167,13 @@ Performance
 -----------
 
 The tables give the last recorded sign-off figures. Unless a row says otherwise, they come from the
-CI check run (``signoff run signoff/choir.toml`` in a fresh clone). "Extracted array" means a whole-IP
-run at transistor level in which the driver array is its drawn layout's capacitance-only extraction
-and every other block is its schematic with estimated wire loads. "Schematic" means a run of the
-blocks alone from their schematics. No figure here comes from the model, which is not built yet.
+CI check run of commit 7fa07b3 (``signoff run signoff/choir.toml`` in a fresh clone). The CI check
+run of 61a9f87, the same circuit with a shorter settle in ``band``, repeats them within 0.02 dB and
+gives the rows of the model, the logic and the flow, which say so. "Extracted array" means a
+whole-IP run at transistor level in which the driver array is its drawn layout's capacitance-only
+extraction and every other block is its schematic with estimated wire loads. "Schematic" means a run
+of the blocks alone from their schematics. "Model" means the real-number model with every parameter
+fitted to block runs at the run's own corner and seed.
 The margin is the distance from the limit, and a negative margin is a miss. For im3_level it is the
 distance of the nearer tone to the nearer edge of the window.
 
@@ -293,19 +296,26 @@ Rows of the specification
      -
      -
      - routed layout
-   * - hrr3_mismatch, hrr5_mismatch, worst of 20 seeds (hrr_mc)
+   * - hrr3_mismatch, hrr5_mismatch, worst of 20 seeds (hrr_mc, 61a9f87)
      - >= 40
      - dB
-     - not measured
-     - not measured
-     - not measured
+     - 68.8 (28.8), 79.6 (39.6)
+     -
+     -
      - model
-   * - lrr after trim, worst of 20 seeds, and lrr_untrimmed (lrr)
+   * - lrr after trim, worst of 20 seeds (lrr, 61a9f87)
      - >= 40
      - dB
-     - not measured
-     - not measured
-     - not measured
+     - 37.0 (-3.0)
+     - 31.0 (-9.0)
+     - 37.1 (-2.9)
+     - model
+   * - lrr_untrimmed, range over 20 seeds (lrr, 61a9f87)
+     - printed
+     - dB
+     - 21.0 to 37.4
+     - 20.1 to 37.4
+     - 22.1 to 38.5
      - model
    * - lrr_transistors with the model's codes (lrr_tx), stretch
      - >= 40
@@ -314,27 +324,28 @@ Rows of the specification
      -
      -
      - extracted array
-   * - model_agreement of the carrier (agree)
+   * - model_agreement of the carrier (agree, 61a9f87)
      - <= 1
      - dB
-     - not measured
-     - not measured
-     - not measured
-     - model
-   * - logic_bench, logic_reset (logic)
+     - 0.55 (0.45)
+     - 0.43 (0.57)
+     - 0.75 (0.25)
+     - model against transistors
+   * - logic_bench, logic_reset (logic, 61a9f87)
      - 0 failures
      -
-     - not measured
+     - 0, 0 (0)
      -
      -
      - Icarus
 
-The three rows of the trim logic come from ``signoff sim signoff/choir.toml flow``, which takes
+The three rows of the trim logic come from the ``flow`` bench (``signoff sim`` and the CI check run of 61a9f87 read the same figures), which takes
 ``choir_trim`` through the stock OpenROAD flow to a routed layout and times it at the library's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Their one column is the single run. The worst setup
 check is the recovery of the reset at the slow corner, and the worst hold check is at the fast
-corner. The rows marked "not measured" wait for the model and its benches and stand as open items in
-the sign-off.
+corner. The row marked "not measured" has no bench yet. The model's HRR carries the mismatch of
+the paths and groups and the linear poles, but not what sets the transistors' own HRR3, so its
+figures are far above those of ``tx`` and give the mismatch share only.
 
 Rows of the project
 ~~~~~~~~~~~~~~~~~~~
@@ -433,9 +444,9 @@ corner.
    * - comparator_offset, 3 sigma about the mean (mm_comparator)
      - <= 10
      - mV
-     - 5.1 (4.9)
-     - 44.6 (-34.6)
-     - 3.2 (6.8)
+     - 4.8 (5.2)
+     - 21.6 (-11.6)
+     - 4.0 (6.0)
      - schematic
    * - baseband_offset, worst seed (mm_offset)
      - <= 35
@@ -445,8 +456,9 @@ corner.
      - 19.5 (15.5)
      - schematic
 
-The offsets are the larger end of the 3-sigma range about the mean. A later ``signoff sim`` of
-``mm_comparator`` read 21.6 mV at slow_cold on other draws of the same seeds, still above 10 mV.
+The offsets are the larger end of the 3-sigma range about the mean. The comparator offset comes
+from the CI check run of 61a9f87, whose bench draws the comparator's mismatch afresh; the run of
+7fa07b3 read 44.6 mV at slow_cold on other draws of the same seeds.
 
 Known limits
 ~~~~~~~~~~~~
@@ -460,6 +472,10 @@ Note these before you use the figures above:
   about 0.6 V and the NMOS input pair barely conducts. A difference inside the offset keeps the bit
   as tried, so a larger offset leaves more LO leak after the trim.
 * HRR3 is about 54 dB at every corner, short of the 55 dB stretch goal.
+* After a trim, the LO leak reaches 31.0 dB below the carrier at slow_cold and 37 dB at tt and
+  fast_hot on the worst of 20 seeds (model), against 40 dB. The trim DAC's range is about +-20 mV at
+  slow_cold, and the detector's axis sits 21 to 32 deg from the direction in which a code moves the
+  leak, so two passes leave part of one axis's error on the other.
 
 Curves
 ------

@@ -612,6 +612,11 @@ CI over its time
    took 781 to 816 CPU s against 974 to 1000 s in the CI check run, which ran beside seven others, so
    the saving is smaller than that comparison suggests.
 
+   The CI check run of 61a9f87, which also runs the model's rows and the flow, took 59 minutes and
+   416 CPU minutes, its longest run 33.2 CPU minutes (``im3``). The transistor benches took about
+   280 CPU minutes of it, from 413, and the model's runs 134 (``lrr`` 108, ``agree`` 18, ``hrr_mc`` 8).
+   Both are still over the plan's budget on the slower machine, about twice this one's time.
+
 Model
 -----
 
@@ -651,8 +656,9 @@ Model HRR against the transistors
    ``runs/mc.txt`` one by one.
 
 LRR after trim short of 40 dB
-   ``lrr`` reads 31.0 dB at slow_cold (seed 17, and 3 of 20 seeds under 40 dB), 37.0 dB at tt and
-   37.1 dB at fast_hot on 12 seeds (model, ``signoff sim``). Three causes were found. The DAC LSB at
+   ``lrr`` reads 31.0 dB at slow_cold (seed 17), 37.0 dB at tt and 37.1 dB at fast_hot, worst of
+   20 seeds, with 3, 1 and 3 seeds under 40 dB (model, CI check run of 61a9f87). Three causes were
+   found. The DAC LSB at
    the networks is 0.62 to 0.68 mV at slow_cold, so its range of about +-20 mV misses untrimmed
    offsets of up to -27 mV, and the codes stop at 63. A code's leak reaches rfp/rfn 65 to 69 deg after
    the lo0 fundamental, because of the group-node pole (about 41 deg at 600 MHz) and the output pole,

@@ -27,8 +27,8 @@ feedthrough under a synthesisable sequencer.
 The figures below come from schematic simulations of the whole IP at transistor level, with the
 driver array as its drawn layout's capacitance-only extraction and every other block with junction
 areas from the kit's models and estimated wire loads. They come from one `.ci/run` in a fresh clone
-(the CI check run, `signoff run signoff/choir.toml`). No figure here comes from the model, which is
-not built yet.
+of commit 61a9f87 (the CI check run, `signoff run signoff/choir.toml`). The rows of the model come
+last, and say so.
 
 | Row | Bench | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -37,8 +37,8 @@ not built yet.
 | hrr3, dB | tx | >= 45 | 53.8 | 54.3 | 53.5 |
 | hrr5, dB | tx | >= 45 | 72.9 | 72.6 | 71.0 |
 | hrr3_stretch, dB | tx | >= 55 (stretch) | 53.8 (missed) | 54.3 (missed) | 53.5 (missed) |
-| fundamental_band at 432 MHz, dBm | band | >= -15 | -9.01 | -10.00 | -8.57 |
-| fundamental_band at 864 MHz, dBm | band | >= -15 | -12.00 | -13.17 | -11.37 |
+| fundamental_band at 432 MHz, dBm | band | >= -15 | -9.02 | -10.02 | -8.59 |
+| fundamental_band at 864 MHz, dBm | band | >= -15 | -12.00 | -13.18 | -11.38 |
 | im3, dBc | im3 | <= -45 | -57.9 | -51.4 | -57.7 |
 | im3_level (both tones), dBm | im3 | -18.5 to -17.5 | -17.96, -18.14 | -17.94, -18.18 | -17.95, -18.07 |
 | supply_current (1.2 V, 27 C), mA | idd | <= 20 | 16.8 | 15.3 | 18.5 |
@@ -50,7 +50,9 @@ not built yet.
 | standby_current (en low), uA | standby | <= 1 | 0.054 | 0.013 | 1.91 (missed) |
 | detector_gain, dB | det_gain | >= 30 | 34.4 | 36.9 | 31.6 |
 | trim_decisions (wrong of two, each axis) | decision | 0 | 0, 0 | 0, 0 | 0, 0 |
-| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.3, 37.6 | 44.8, 44.5 | 33.6, 34.0 |
+| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.4, 37.7 | 44.8, 44.5 | 33.7, 34.0 |
+| logic_bench, logic_reset: failures, unknown outputs | logic (Icarus) | 0, 0 | 0, 0 | | |
+| logic_routed, logic_setup_slack, logic_hold_slack (slow and fast library corners, 5 % derate) | flow (routed layout) | 0, >= 0 ns, >= 0 ns | 0, 17.97 ns, 0.144 ns | | |
 
 HRR3 and HRR5 are the carrier at 610 MHz over the products at 1790 and 3010 MHz, with a 10 MHz
 full-scale tone. The supply current is the larger of transmit and trim at 1.2 V and 27 C. The
@@ -62,8 +64,26 @@ mismatch rows run 20 fixed seeds at every corner:
 | driver_group_mismatch: worst group error, % | mm_driver | <= 5 | 1.82 | 2.09 | 1.28 |
 | dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.66 | 0.63 | 0.68 |
 | detector_offset, mV at 3 sigma about the mean | det_gain | <= 4 | -3.4 to 3.4 | -3.4 to 3.3 | -3.5 to 3.5 |
-| comparator_offset at the detector's output level, mV at 3 sigma about the mean | mm_comparator | <= 10 | -4.8 to 5.1 | -44.6 to 41.2 (missed) | -3.2 to 3.2 |
+| comparator_offset at the detector's output level, mV at 3 sigma about the mean | mm_comparator | <= 10 | -4.8 to 4.2 | -21.1 to 21.6 (missed) | -4.0 to 3.4 |
 | baseband_offset: larger of I and Q, worst seed, mV | mm_offset | <= 35 | 22.3 | 25.0 | 19.5 |
+
+The rows of the model come from `model/choir_rf.sv` and `model/choir_trim_loop.sv`, with every
+parameter fitted to block runs at the run's own corner and seed (model figures):
+
+| Row | Bench | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| hrr3_mismatch, worst of 20 seeds, dB | hrr_mc | >= 40 | 68.8 | | |
+| hrr5_mismatch, worst of 20 seeds, dB | hrr_mc | >= 40 | 79.6 | | |
+| model_agreement: carrier, model against its own transistor run, dB | agree | <= 1 | 0.55 | 0.43 | 0.75 |
+| lrr after trim, worst of 20 seeds, dB | lrr | >= 40 | 37.0 (missed) | 31.0 (missed) | 37.1 (missed) |
+| lrr_untrimmed, range over 20 seeds, dB | lrr | printed | 21.0 to 37.4 | 20.1 to 37.4 | 22.1 to 38.5 |
+
+The model's HRR is far above the transistors' (72.9 dB HRR3 at tt without mismatch against 53.8 on
+`tx`), because it carries the path and group mismatch and the linear poles but not what sets the
+transistors' own HRR3, so `hrr_mc` gives the mismatch share only. The trimmed LRR misses at 1, 3 and
+3 of 20 seeds at tt, slow_cold and fast_hot: the DAC's range at slow_cold, the detector's axis 21 to
+32 deg from the leak's direction, and a swap-dependent mixer offset (design notes, LRR after trim
+short of 40 dB).
 
 `make mc` runs `tx` at tt over five fixed seeds (`runs/mc.txt`): the carrier reads -10.19 to
 -9.71 dBm, HRR3 53.4 to 54.3 dB and HRR5 71.6 to 73.0 dB, against 53.8 and 72.9 dB without
@@ -79,7 +99,10 @@ misses at fast_hot_low and fast_wcs (1.74 and 1.91 uA, schematic).
 The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
 LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
 and fast_hot against 12.1 mS (CI check run). The array is 125.8 um by 37.8 um
-(`doc/choir_drv_array.png`). Every row that misses, and every part not built yet, stands in
+(`doc/choir_drv_array.png`). All four planted faults are caught in the CI check run: the inverted
+common-mode sense (stability, no phase margin), group a's centre path left open (hrr3_mismatch,
+31.7 to 32.0 dB over 20 seeds, model), the SAR keeping the wrong half on a disagreeing pair
+(logic_bench, 3 failures) and one driver unit's gate wires swapped (LVS of the array). Every row that misses, and every part not built yet, stands in
 `signoff/pending` with its reason, and CI prints it. The design notes in `doc/design_notes.rst`
 give the cause and fix of each failure met, with the figures of each stage alone, and
 `doc/design_review.rst` maps each finding of the plan's review to the bench that covers it.
@@ -91,24 +114,26 @@ both for every run (`scripts/runtime.py`). In the CI check run, with eight runs 
 
 | Bench | Runs | Simulated a run | CPU minutes a run | CPU s/ns |
 |---|---|---|---|---|
-| im3 | 3 | 535 ns | 33.8 to 34.5 | 3.8 to 3.9 |
-| tx | 3 | 200 ns | 17.2 to 17.6 | 5.1 to 5.3 |
-| band (432 / 864 MHz) | 6 | 183 ns | 7.2 to 11.8 | 2.4 to 3.8 |
-| det_axis | 3 | 1.6 us, detector alone | 14.1 to 14.7 | |
-| decision | 6 | 1.1 us, detector and comparator | 4.8 to 6.8 | |
-| idd | 3 | 135 ns | 5.6 to 6.0 | 2.5 to 2.7 |
-| sideband | 1 | 100 ns | 4.2 | 2.5 |
-| startup, startup_rails | 6 | 2.5 us, LO frozen | 1.3 to 1.8 | 0.03 |
-| mm_comparator | 60 | 11 to 14 short transients | 1.4 to 2.3 | |
-| other DC and AC benches, with 20 seeds a corner for the mismatch rows | 318 | | under 0.4 | |
+| im3 | 3 | 535 ns | 31.6 to 33.2 | 3.5 to 3.7 |
+| lrr (model, with its block runs) | 60 | operating points, a 120 ns detector run, Icarus | 1.3 to 2.3 | |
+| tx | 3 | 200 ns | 12.3 to 12.7 | 3.7 to 3.8 |
+| det_axis | 3 | 1.6 us, detector alone | 10.8 to 11.8 | |
+| decision | 6 | 1.1 us, detector and comparator | 4.5 to 5.6 | |
+| band (432 / 864 MHz) | 6 | 133 ns | 3.3 to 5.9 | 1.5 to 2.7 |
+| agree (model and a short transistor run) | 3 | 133 ns | 5.7 to 6.4 | |
+| idd | 3 | 135 ns | 4.8 to 5.0 | 2.1 to 2.2 |
+| sideband | 1 | 100 ns | 3.9 | 2.4 |
+| startup, startup_rails | 6 | 2.5 us, LO frozen | 1.3 to 2.0 | 0.03 to 0.05 |
+| hrr_mc (model, with its block deck) | 20 | | 0.3 to 0.5 | |
+| mm_comparator | 60 | an operating point, then 11 short runs of the comparator alone | 0.06 to 0.13 | |
+| other DC and AC benches, with 20 seeds a corner for the mismatch rows, and the 20 `hrr_mc` runs of the centre-path fault | 329 | | under 0.4 | |
 
-The CI check run took 61 minutes, 451 CPU minutes, and its longest run 34.5 CPU minutes. Of that,
-`mm_comparator` took 110 CPU minutes, since each search step simulates the detector that sets its
-input level. Its search now stops at 0.1 mV and each step runs 30 ns with a 50 ps step limit, which
-takes a seed from about 2 to 0.8 CPU minutes with the same offsets within 0.06 mV (`signoff sim` at
-every corner, 20 seeds). A whole CI run has not measured that change yet. The runs that read only a
-carrier, a current or a held voltage use the default relative tolerance, and `tx` and `im3` keep
-1e-4 for their small products (design notes).
+The CI check run took 59 minutes, 416 CPU minutes, and its longest run 33.2 CPU minutes (`im3`).
+The model's runs took 134 CPU minutes of it (`lrr` 108, `agree` 18, `hrr_mc` 8), and the flow of
+the trim logic about 3 minutes of wall time. The transistor benches took about 280 CPU minutes, from
+413 in the run before, through the comparator's search on the comparator alone, a shorter settle in
+`band` and a 40 ps step limit in `det_axis`. That is still over the plan's budget of 60 minutes on
+the slower machine of this kind, and `signoff/pending` lists it (design notes, CI over its time).
 
 ## Ports
 
