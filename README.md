@@ -134,6 +134,9 @@ the trim logic about 3 minutes of wall time. The transistor benches took about 2
 413 in the run before, through the comparator's search on the comparator alone, a shorter settle in
 `band` and a 40 ps step limit in `det_axis`. That is still over the plan's budget of 60 minutes on
 the slower machine of this kind, and `signoff/pending` lists it (design notes, CI over its time).
+A second CI check run, of commit e942351, read every figure the same in 56 minutes and 380 CPU
+minutes, its longest run 27.7 CPU minutes, so the same runs vary by about a tenth from one CI run to
+the next.
 
 ## Ports
 
@@ -157,8 +160,9 @@ a trim, are ignored.
 
 ## Running it
 
-The project needs the machine's EDA tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog, GNU
-make, Python 3 and the sign-off command `signoff`, with the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `signoff`
+The project needs the machine's EDA tools on PATH: ngspice 45, xschem, Magic, Icarus Verilog,
+OpenROAD with its flow scripts in `$FLOW_HOME`, Tcl, GNU make, Python 3 and the sign-off command
+`signoff`, with the IHP kit in `$PDK_ROOT/ihp-sg13g2`. `scripts/plots.py` also needs matplotlib. `signoff`
 is the project's sign-off. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
