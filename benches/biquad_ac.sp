@@ -19,7 +19,7 @@ r2 sn inn 500
 x1 vdd 0 inp inn outp outn n1p n1n bw bw bw bw nb cmo1 cmo1 cmo2 cmo2 choir_biquad
 vlow0 low0 0 0
 vhigh0 high0 vdd 0
-xdac vdd 0 low0 low0 low0 low0 low0 high0 n1p n1n nb choir_trimdac
+xdac vdd 0 low0 low0 low0 low0 low0 high0 n1p n1n nb 0 choir_trimdac
 xfollow_a vdd 0 outp outn fap fan nb choir_follower
 xfollow_b vdd 0 outp outn fbp fbn nb choir_follower
 xfollow_c vdd 0 outp outn fcp fcn nb choir_follower

@@ -24,7 +24,7 @@ xmb nb nb 0 0 sg13_lv_nmos w=4u l=1u ng=1
 vlow low 0 0
 vhigh high 0 {vdd}
 xbq vdd_biquad 0 inp inn outp outn n1p n1n low low low low nb cm1 cm1 cm2 cm2 choir_biquad
-xdac vdd_dac 0 low low low low low high n1p n1n nb choir_trimdac
+xdac vdd_dac 0 low low low low low high n1p n1n nb 0 choir_trimdac
 
 * Next stage: three follower pairs, each loaded by the average network load
 xfollow_a vdd 0 outp outn fap fan nb choir_follower

@@ -16,7 +16,7 @@ vlow low 0 0
 
 * Each channel: biquad at code 0, trim DAC into node 1, three followers into the network's load
 .subckt channel vdd inp inn nb high low fa_p fa_n fb_p fb_n fc_p fc_n
-xdac vdd 0 low low low low low high n1p n1n nb choir_trimdac
+xdac vdd 0 low low low low low high n1p n1n nb 0 choir_trimdac
 xbq vdd 0 inp inn outp outn n1p n1n low low low low nb cm1 cm1 cm2 cm2 choir_biquad
 xfa vdd 0 outp outn fa_p fa_n nb choir_follower
 xfb vdd 0 outp outn fb_p fb_n nb choir_follower

@@ -18,7 +18,7 @@ vc5 c5 0 0
 
 * DAC into node 1 through current probes, biquad at code 0 with its loops closed
 vlow low 0 0
-xdac vdd 0 c0 c1 c2 c3 c4 c5 dacp dacn nb choir_trimdac
+xdac vdd 0 c0 c1 c2 c3 c4 c5 dacp dacn nb 0 choir_trimdac
 vprobep dacp n1p 0
 vproben dacn n1n 0
 xbq vdd 0 inp inn outp outn n1p n1n low low low low nb cm1 cm1 cm2 cm2 choir_biquad

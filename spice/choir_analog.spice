@@ -9,14 +9,14 @@ xbias vdd vss iref en den nb nbdet vgdrv choir_bias
 
 * I baseband: biquad, trim DAC into node 1, one follower pair a group
 xbiquad_i vdd vss bbi_p bbi_n bi_p bi_n n1i_p n1i_n bw0 bw1 bw2 bw3 nb cmi1 cmi1 cmi2 cmi2 choir_biquad
-xdac_i vdd vss ci0 ci1 ci2 ci3 ci4 ci5 n1i_p n1i_n nb choir_trimdac
+xdac_i vdd vss ci0 ci1 ci2 ci3 ci4 ci5 n1i_p n1i_n nb den choir_trimdac
 xfollow_ia vdd vss bi_p bi_n fia_p fia_n nb choir_follower
 xfollow_ib vdd vss bi_p bi_n fib_p fib_n nb choir_follower
 xfollow_ic vdd vss bi_p bi_n fic_p fic_n nb choir_follower
 
 * Q baseband
 xbiquad_q vdd vss bbq_p bbq_n bq_p bq_n n1q_p n1q_n bw0 bw1 bw2 bw3 nb cmq1 cmq1 cmq2 cmq2 choir_biquad
-xdac_q vdd vss cq0 cq1 cq2 cq3 cq4 cq5 n1q_p n1q_n nb choir_trimdac
+xdac_q vdd vss cq0 cq1 cq2 cq3 cq4 cq5 n1q_p n1q_n nb den choir_trimdac
 xfollow_qa vdd vss bq_p bq_n fqa_p fqa_n nb choir_follower
 xfollow_qb vdd vss bq_p bq_n fqb_p fqb_n nb choir_follower
 xfollow_qc vdd vss bq_p bq_n fqc_p fqc_n nb choir_follower

@@ -15,6 +15,7 @@ C {ipin.sym} -600 -260 0 0 {name=p8 lab=c5}
 C {opin.sym} -600 -240 0 0 {name=p9 lab=outp}
 C {opin.sym} -600 -220 0 0 {name=p10 lab=outn}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=nb}
+C {ipin.sym} -600 -180 0 0 {name=p12 lab=half}
 T {unit bias} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l12 lab=pg}
@@ -196,6 +197,29 @@ C {lab_pin.sym} 1780 3170 0 1 {name=l368 lab=c5b}
 C {lab_pin.sym} 1740 3200 0 0 {name=l369 lab=c5}
 C {lab_pin.sym} 1780 3230 0 1 {name=l370 lab=vss}
 C {lab_pin.sym} 1780 3200 0 1 {name=l371 lab=vss}
+T {half-unit cell} 2000 2570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2680 0 0 {name=M91 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 2650 0 1 {name=l398 lab=vdd}
+C {lab_pin.sym} 2040 2680 0 0 {name=l399 lab=pg}
+C {lab_pin.sym} 2080 2710 0 1 {name=l400 lab=dh}
+C {lab_pin.sym} 2080 2680 0 1 {name=l401 lab=vdd}
+T {twice the unit's length for half its current} 2020 2725 0 0 0.2 0.2 {}
+T {While half is high the cell pulls outn half an LSB up, so each trial is judged half an LSB below its code. Otherwise its switch is open and it carries nothing.} 2000 2830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2940 0 0 {name=M92 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 2910 0 1 {name=l402 lab=dh}
+C {lab_pin.sym} 2040 2940 0 0 {name=l403 lab=halfb}
+C {lab_pin.sym} 2080 2970 0 1 {name=l404 lab=outn}
+C {lab_pin.sym} 2080 2940 0 1 {name=l405 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 3200 0 0 {name=M93 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2080 3170 0 1 {name=l406 lab=vdd}
+C {lab_pin.sym} 2040 3200 0 0 {name=l407 lab=half}
+C {lab_pin.sym} 2080 3230 0 1 {name=l408 lab=halfb}
+C {lab_pin.sym} 2080 3200 0 1 {name=l409 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 3200 0 0 {name=M94 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2240 3170 0 1 {name=l410 lab=halfb}
+C {lab_pin.sym} 2200 3200 0 0 {name=l411 lab=half}
+C {lab_pin.sym} 2240 3230 0 1 {name=l412 lab=vss}
+C {lab_pin.sym} 2240 3200 0 1 {name=l413 lab=vss}
 T {estimated wire loads} -60 3350 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3460 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
@@ -237,3 +261,9 @@ C {lab_pin.sym} 1760 3490 0 0 {name=l395 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1920 3460 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1920 3430 0 0 {name=l396 lab=c5b}
 C {lab_pin.sym} 1920 3490 0 0 {name=l397 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2080 3460 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2080 3430 0 0 {name=l414 lab=dh}
+C {lab_pin.sym} 2080 3490 0 0 {name=l415 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2240 3460 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2240 3430 0 0 {name=l416 lab=halfb}
+C {lab_pin.sym} 2240 3490 0 0 {name=l417 lab=vss}
