@@ -3,6 +3,7 @@
 .param flo=600e6 tlo={1/flo} tedge=37.5p lorun=1 lofreeze={1-lorun}
 .param bbcm=0.7 f1=10e6 amp1=0.15 f2=12.5e6 amp2=0 qsign=-1
 .param bw=0 tclk=25n trst=12n
+.param loadon=0 tload=20n code_i=0 code_q=0
 
 * Supply and reference current
 vdd vdd 0 {vdd}
@@ -46,7 +47,7 @@ rbin bbisn bbi_n 500
 rbqp bbqsp bbq_p 500
 rbqn bbqsn bbq_n 500
 
-* Logic inputs: 40 MHz clock, reset held across the first clock edge (5 ns), bandwidth code, no load
+* Logic inputs: 40 MHz clock, reset held across the first clock edge (5 ns), bandwidth code
 vclk clks 0 pulse(0 {vdd} 5n 100p 100p {tclk/2-100p} {tclk})
 rclk clks clk 50
 vrst rst_n 0 pwl(0 0 {trst} 0 {trst+100p} {vdd})
@@ -54,8 +55,21 @@ vbw0 bw0 0 {vdd*(bw-2*floor(bw/2))}
 vbw1 bw1 0 {vdd*(floor(bw/2)-2*floor(bw/4))}
 vbw2 bw2 0 {vdd*(floor(bw/4)-2*floor(bw/8))}
 vbw3 bw3 0 {vdd*floor(bw/8)}
-vload load 0 0
-vcode code_in 0 0
+
+* Stored codes, copied into the code registers by a load pulse where a bench sets loadon
+vload load 0 pwl(0 0 {tload} 0 {tload+100p} {vdd*loadon})
+vci0 ci_in0 0 {vdd*(code_i-2*floor(code_i/2))}
+vci1 ci_in1 0 {vdd*(floor(code_i/2)-2*floor(code_i/4))}
+vci2 ci_in2 0 {vdd*(floor(code_i/4)-2*floor(code_i/8))}
+vci3 ci_in3 0 {vdd*(floor(code_i/8)-2*floor(code_i/16))}
+vci4 ci_in4 0 {vdd*(floor(code_i/16)-2*floor(code_i/32))}
+vci5 ci_in5 0 {vdd*floor(code_i/32)}
+vcq0 cq_in0 0 {vdd*(code_q-2*floor(code_q/2))}
+vcq1 cq_in1 0 {vdd*(floor(code_q/2)-2*floor(code_q/4))}
+vcq2 cq_in2 0 {vdd*(floor(code_q/4)-2*floor(code_q/8))}
+vcq3 cq_in3 0 {vdd*(floor(code_q/8)-2*floor(code_q/16))}
+vcq4 cq_in4 0 {vdd*(floor(code_q/16)-2*floor(code_q/32))}
+vcq5 cq_in5 0 {vdd*floor(code_q/32)}
 
 * PA driver load: 100 ohm differential in parallel with 1 pF
 rload rfp rfn 100
