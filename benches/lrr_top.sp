@@ -5,6 +5,9 @@ Choir trim path at the whole IP's operating point, for the LRR model
 * A shunt of 1e12 ohm at every node keeps the floating nodes of the idle detector and dummies
 * from a singular matrix; it moved no network offset by 1 uV and saved a quarter of the run
 .option rshunt=1e12
+* Every operating point of this circuit from scratch failed its first Newton run and went on to
+* gmin stepping; going straight to it takes a fifth off each, with the same solution
+.option noopiter
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 iiref vref iref 20u
@@ -17,15 +20,44 @@ rbin bbin bbi_n 500
 rbqp bbqp bbq_p 500
 rbqn bbqn bbq_n 500
 
-* LO frozen in a legal state through 50 ohm, lo180 to lo315 high as in the operating-point bench
-vlo0 los0 0 0
-vlo45 los45 0 0
-vlo90 los90 0 0
-vlo135 los135 0 0
-vlo180 los180 0 {vdd}
-vlo225 los225 0 {vdd}
-vlo270 los270 0 {vdd}
-vlo315 los315 0 {vdd}
+* Every operating point of the run is one value of the index source, which the B sources below
+* decode into the LO state, the code of both DACs and den:
+*
+*  index  LO state  code  den     index  LO state  code  den
+*    0       B       32    1        7       B        1    0
+*    1       B       32    0        8       B        0    0
+*    2       B       63    0        9       C        0    0
+*    3       B       16    0       10       C       63    0
+*    4       B        8    0       11    I centre    32    0
+*    5       B        4    0       12    Q centre    32    0
+*    6       B        2    0
+*
+* With the LO running, every group spends half of each period unloaded (all its paths on one side)
+* and half with one outer path crossed against the other five units. States B (lo180 to lo315
+* high) and C (lo0, lo45, lo270, lo315 high) each load two groups of a channel and leave the third
+* open, the other way round, so their mean loads every group as the running LO does. In the
+* centre states one channel's centre group has all its paths direct (I: lo315 to lo90 high, Q:
+* lo45 to lo180 high).
+vindex index 0 0
+bcode code 0 v = pwl(v(index), 0,32, 1,32, 2,63, 3,16, 4,8, 5,4, 6,2, 7,1, 8,0, 9,0, 10,63, 11,32,
++ 12,32)
+bc0 c0 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor((v(code) + 0.01) / 2))
+bc1 c1 0 v = {vdd} * (floor((v(code) + 0.01) / 2) - 2 * floor((v(code) + 0.01) / 4))
+bc2 c2 0 v = {vdd} * (floor((v(code) + 0.01) / 4) - 2 * floor((v(code) + 0.01) / 8))
+bc3 c3 0 v = {vdd} * (floor((v(code) + 0.01) / 8) - 2 * floor((v(code) + 0.01) / 16))
+bc4 c4 0 v = {vdd} * (floor((v(code) + 0.01) / 16) - 2 * floor((v(code) + 0.01) / 32))
+bc5 c5 0 v = {vdd} * (floor((v(code) + 0.01) / 32) - 2 * floor((v(code) + 0.01) / 64))
+bden den 0 v = v(index) < 0.5 ? {vdd} : 0
+
+* LO through 50 ohm
+blo0 los0 0 v = v(index) > 8.5 && v(index) < 11.5 ? {vdd} : 0
+blo45 los45 0 v = v(index) > 8.5 ? {vdd} : 0
+blo90 los90 0 v = v(index) > 10.5 ? {vdd} : 0
+blo135 los135 0 v = v(index) > 11.5 ? {vdd} : 0
+blo180 los180 0 v = v(index) < 8.5 || v(index) > 11.5 ? {vdd} : 0
+blo225 los225 0 v = v(index) < 8.5 ? {vdd} : 0
+blo270 los270 0 v = v(index) < 10.5 ? {vdd} : 0
+blo315 los315 0 v = v(index) < 11.5 ? {vdd} : 0
 rlo0 los0 lo0 50
 rlo45 los45 lo45 50
 rlo90 los90 lo90 50
@@ -35,35 +67,22 @@ rlo225 los225 lo225 50
 rlo270 los270 lo270 50
 rlo315 los315 lo315 50
 
-* Transmit, bandwidth code 0, the logic's outputs as sources
+* Transmit, bandwidth code 0, the logic's other outputs low
 ven en 0 {vdd}
 vbw bw 0 0
-vden den 0 0
 vselq selq 0 0
 vswap swap 0 0
 vha hold_a 0 0
 vhb hold_b 0 0
 vcclk cmp_clk 0 0
 vcswap cmp_swap 0 0
-vci0 ci0 0 0
-vci1 ci1 0 0
-vci2 ci2 0 0
-vci3 ci3 0 0
-vci4 ci4 0 0
-vci5 ci5 0 0
-vcq0 cq0 0 0
-vcq1 cq1 0 0
-vcq2 cq2 0 0
-vcq3 cq3 0 0
-vcq4 cq4 0 0
-vcq5 cq5 0 0
 
 * PA driver load
 rload rfp rfn 100
 cload rfp rfn 1p
 
 xdut vdd 0 bbi_p bbi_n bbq_p bbq_n lo0 lo45 lo90 lo135 lo180 lo225 lo270 lo315
-+ iref en bw bw bw bw rfp rfn ci0 ci1 ci2 ci3 ci4 ci5 cq0 cq1 cq2 cq3 cq4 cq5
++ iref en bw bw bw bw rfp rfn c0 c1 c2 c3 c4 c5 c0 c1 c2 c3 c4 c5
 + den selq swap hold_a hold_b cmp_clk cmp_swap cmp_out choir_analog
 
 * Test currents into the centre group nodes, for the path to rfp/rfn at fLO
@@ -73,68 +92,45 @@ iacqp 0 xdut.gqb_p dc 0 ac 0
 iacqn 0 xdut.gqb_n dc 0 ac 0
 
 .control
-op
-let supply = v(vdd)
-set high = $&supply
-
 * Figures live in the constant plot, which every analysis can reach
 setplot const
-let net = vector(48) * 0
+let net = vector(72) * 0
 let path = vector(10) * 0
 let gain = vector(3) * 0
 
-* Codes 0, then each bit alone, then 32 and 33; network offsets of each group in mV
-let index = 0
-foreach code 0 1 2 4 8 16 32 33
-  let rest = $code
-  foreach bit 0 1 2 3 4 5
-    if rest - 2 * floor(rest / 2) > 0.5
-      alter vci$bit dc = $high
-      alter vcq$bit dc = $high
-    else
-      alter vci$bit dc = 0
-      alter vcq$bit dc = 0
-    end
-    let rest = floor(rest / 2)
-  end
+* Network offsets of each group in mV at indices 0 to 10, the detector's level in trim mode.
+* A dc sweep of the index, even in steps of a tenth with ramps between the points, fell back to
+* gmin stepping at many points and took as long.
+foreach index 0 1 2 3 4 5 6 7 8 9 10
+  alter vindex dc = $index
   op
-  let net[index] = 1000 * (v(xdut.fia_p) - v(xdut.fia_n))
-  let net[index + 1] = 1000 * (v(xdut.fib_p) - v(xdut.fib_n))
-  let net[index + 2] = 1000 * (v(xdut.fic_p) - v(xdut.fic_n))
-  let net[index + 3] = 1000 * (v(xdut.fqa_p) - v(xdut.fqa_n))
-  let net[index + 4] = 1000 * (v(xdut.fqb_p) - v(xdut.fqb_n))
-  let net[index + 5] = 1000 * (v(xdut.fqc_p) - v(xdut.fqc_n))
-  let index = index + 6
+  let net[6 * $index] = 1000 * (v(xdut.fia_p) - v(xdut.fia_n))
+  let net[6 * $index + 1] = 1000 * (v(xdut.fib_p) - v(xdut.fib_n))
+  let net[6 * $index + 2] = 1000 * (v(xdut.fic_p) - v(xdut.fic_n))
+  let net[6 * $index + 3] = 1000 * (v(xdut.fqa_p) - v(xdut.fqa_n))
+  let net[6 * $index + 4] = 1000 * (v(xdut.fqb_p) - v(xdut.fqb_n))
+  let net[6 * $index + 5] = 1000 * (v(xdut.fqc_p) - v(xdut.fqc_n))
+  if $index = 0
+    let gain[2] = (v(xdut.det_a) + v(xdut.det_b)) / 2
+  end
 end
 
-* Codes back at 32: the MSB alone high
-foreach bit 0 1 2 3 4
-  alter vci$bit dc = 0
-  alter vcq$bit dc = 0
-end
-
-* Each channel's centre group alone conducts, with all its paths direct (I: lo315 to lo90 high,
-* Q: lo45 to lo180 high). In the operating-point state some paths of a group are direct and some
-* crossed, which short the follower pair through the network and read 1.5 dB less baseband gain.
 * Per channel: the path from the centre group node to rfp - rfn at fLO per ampere, the node's
 * source resistance at 1 MHz, where the coupling capacitors are open, and the baseband gain to
-* the centre network at fBB for the full-scale carrier.
-foreach phase 0 45 90 315
-  alter vlo$phase dc = $high
-end
-foreach phase 135 180 225 270
-  alter vlo$phase dc = 0
-end
+* the centre network at fBB for the full-scale carrier. With crossed paths in a group the follower
+* pair is shorted through the network and reads 1.5 dB less baseband gain.
+alter vindex dc = 11
 alter @iacip[acmag] = 0.5
 alter @iacin[acmag] = 0.5
 alter @iacin[acphase] = 180
-ac lin 1 600e6 600e6
-let path[0] = real(v(rfp) - v(rfn))
-let path[1] = imag(v(rfp) - v(rfn))
-let path[2] = real(v(xdut.gib_p) - v(xdut.gib_n))
-let path[3] = imag(v(xdut.gib_p) - v(xdut.gib_n))
-ac lin 1 1e6 1e6
-let path[8] = abs(v(xdut.gib_p) - v(xdut.gib_n))
+ac lin 3 1e6 600e6
+let output = v(rfp) - v(rfn)
+let node = v(xdut.gib_p) - v(xdut.gib_n)
+let path[0] = real(output[2])
+let path[1] = imag(output[2])
+let path[2] = real(node[2])
+let path[3] = imag(node[2])
+let path[8] = abs(node[0])
 alter @iacip[acmag] = 0
 alter @iacin[acmag] = 0
 alter @vbip[acmag] = 0.5
@@ -145,22 +141,18 @@ let gain[0] = abs(v(xdut.fib_p) - v(xdut.fib_n))
 alter @vbip[acmag] = 0
 alter @vbin[acmag] = 0
 
-foreach phase 135 180
-  alter vlo$phase dc = $high
-end
-foreach phase 0 315
-  alter vlo$phase dc = 0
-end
+alter vindex dc = 12
 alter @iacqp[acmag] = 0.5
 alter @iacqn[acmag] = 0.5
 alter @iacqn[acphase] = 180
-ac lin 1 600e6 600e6
-let path[4] = real(v(rfp) - v(rfn))
-let path[5] = imag(v(rfp) - v(rfn))
-let path[6] = real(v(xdut.gqb_p) - v(xdut.gqb_n))
-let path[7] = imag(v(xdut.gqb_p) - v(xdut.gqb_n))
-ac lin 1 1e6 1e6
-let path[9] = abs(v(xdut.gqb_p) - v(xdut.gqb_n))
+ac lin 3 1e6 600e6
+let output = v(rfp) - v(rfn)
+let node = v(xdut.gqb_p) - v(xdut.gqb_n)
+let path[4] = real(output[2])
+let path[5] = imag(output[2])
+let path[6] = real(node[2])
+let path[7] = imag(node[2])
+let path[9] = abs(node[0])
 alter @iacqp[acmag] = 0
 alter @iacqn[acmag] = 0
 alter @vbqp[acmag] = 0.5
@@ -169,20 +161,19 @@ alter @vbqn[acphase] = 180
 ac lin 1 10e6 10e6
 let gain[1] = abs(v(xdut.fqb_p) - v(xdut.fqb_n))
 
-* Trim mode: the detector's output level, the comparator's input common mode
-alter vden dc = $high
-op
-let gain[2] = (v(xdut.det_a) + v(xdut.det_b)) / 2
-
-* Print every figure by name
+* Print every figure by name: state B's codes, state C's, and den high at code 32 in state B
 setplot const
-let index = 0
-foreach code 0 1 2 4 8 16 32 33
-  foreach group ia ib ic qa qb qc
-    let value = net[index]
-    echo net $group $code = $&value
-    let index = index + 1
+compose points values 8 7 6 5 4 3 1 2 9 10 0
+let k = 0
+foreach name b0 b1 b2 b4 b8 b16 b32 b63 c0 c63 den32
+  let index = points[k]
+  let group = 0
+  foreach group_name ia ib ic qa qb qc
+    let value = net[6 * index + group]
+    echo net $group_name $name = $&value
+    let group = group + 1
   end
+  let k = k + 1
 end
 let path_i_re = path[0]
 let path_i_im = path[1]

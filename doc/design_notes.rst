@@ -429,6 +429,24 @@ Swapped compare lost to charge sharing
    with its full channel charge. A swap held back until the precharge has ended may let a larger
    pair work; it has not been tried.
 
+Trim started against an old Q code
+   A trim set the I code to 32 but kept the Q code from before it, so after a load of 0 or 63 the
+   first I search ran against a Q error of 32 LSB, and two passes at the detector's axis error left
+   a fifth of it. ``choir_trim`` now starts both codes at 32 and runs three passes of I then Q,
+   about 63 us at 40 MHz. ``den`` also switches the half-unit cell of each DAC, so every trial is
+   judged below its code during a trim and the final codes apply without it. The logic bench runs
+   trims after loads of (0, 63) and (63, 0), checks both codes at 32 at the start and three Q
+   searches a trim, and aborts in both searches of the third pass and right after a reset with
+   ``done`` low: 0 failures and no unknown output (``logic``). The routed logic keeps 0 violations
+   and 17.98 ns of setup and 0.146 ns of hold slack (``flow``, routed layout).
+
+Half-unit cell worth a quarter LSB
+   The fit reads each group's step with ``den`` high against low at code 32: -0.216 mV against an
+   LSB of 0.863 mV at the networks, a quarter of an LSB and not a half (``lrr``, tt, no mismatch,
+   model fitted to schematic block runs). A code bit moves its unit's current from one output to
+   the other, which is two units of differential current, while the half-unit cell adds half a
+   unit to one output only. A whole unit switched onto one output gives the half LSB.
+
 Power-down
 ----------
 
@@ -617,6 +635,33 @@ CI over its time
    280 CPU minutes of it, from 413, and the model's runs 134 (``lrr`` 108, ``agree`` 18, ``hrr_mc`` 8).
    Both are still over the plan's budget on the slower machine, about twice this one's time.
 
+LRR run time
+   One ``lrr`` run at tt took 114 s of analysis: 44 s of whole-IP operating points and AC in
+   ``lrr_top``, 66 s of the 120 ns detector run in ``lrr_det`` and 4.5 s of ``mm_comparator``. Every
+   operating point of the whole IP from scratch fails its first Newton run and goes on to dynamic
+   gmin stepping, about 440 iterations at 7 to 9 ms each. The following were tried on the same
+   netlist and none was kept:
+
+   * One dc sweep of an index source decoded by B sources into the LO state, the codes and ``den``,
+     so that each point starts from the last one: a step from code 32 to 33 failed even with 400
+     Newton iterations. The 12 points took 39 s as a sweep. With the sources ramped between the
+     points in steps of a tenth, eight transitions still fell back to gmin stepping, and the sweep
+     took 36 s, against about 33 s for 11 separate operating points.
+   * A shunt of 1e9 ohm in place of 1e12 ohm, or the sparse solver in place of KLU: the same gmin
+     stepping, and the shunt moved a network offset by 17 uV.
+   * ``lrr_det`` without its 40 ps step limit: 78 s against 61 s, and the axes moved by 0.07 deg.
+   * A geometric extrapolation of each step's settling from the last three LO periods: the axes
+     moved by 0.3 to 1.8 deg against 40 ns steps, since the sampled difference settles in more
+     than one mode.
+
+   ``.option noopiter`` skips the first Newton run and takes each operating point from 543 to 442
+   iterations with the same solution to 1e-15 V, and two of the four AC runs are gone, since one
+   run reads the path at 600 MHz and the source resistance at 1 MHz. The new fit also needs three
+   more operating points (code 63, and codes 0 and 63 in the second LO state), so ``lrr_top`` costs
+   what it did. Against 40 ns steps, the 15 ns steps of ``lrr_det`` read the axes 0.18 and 0.25 deg
+   high and the swapped offsets 1.0 and 0.53 mV high at A - B (tt, no mismatch), so the detector's
+   offset split that ``lrr`` prints is mostly the run's own settling.
+
 Model
 -----
 
@@ -667,6 +712,19 @@ LRR after trim short of 40 dB
    at A - B, about one LSB at the output, which no row covers. On the model, a third pass in
    ``choir_trim`` takes tt seed 2 from 37.0 to 55.1 dB, and the detector sets one LO phase later
    to 52.1 dB. Both change the design and are not applied yet.
+
+Leak fitted in a frozen LO state
+   ``lrr_top`` read every code with lo180 to lo315 high, which loads two groups of a channel through
+   crossed paths and leaves the third open, where the running LO loads each group half of every
+   period. The fit now also reads codes 0 and 63 with lo0, lo45, lo270 and lo315 high, which loads
+   the groups the other way round, and scales each group's offset, bit steps and half-unit step by
+   the mean of its two full-scale steps over the first one. At tt without mismatch the factors are
+   1.095 for the groups left open in the first state and 0.920 for the loaded ones, and the six
+   full-scale steps agree within 0.001 % once scaled (54.36 mV, an LSB of 0.863 mV at the
+   networks). The fit fails when a channel's three group full-scale steps differ by more than 1 %.
+   It prints each axis error (-26.8 and -26.7 deg), the LSB at the networks, one LSB's step at
+   A - B (10.97 mV) and the detector's direct-against-swapped offset there (0.65 mV), all from the
+   model fitted to schematic block runs (``lrr``, tt, no mismatch).
 
 Trim logic through the stock flow
    With 0.1 ns of clock uncertainty on hold as well as setup and a 0.2 ns hold margin, the clock

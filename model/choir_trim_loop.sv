@@ -25,6 +25,9 @@ module choir_trim_plant (
     real base_mv [0:5];
     real step_mv [0:35];
 
+    // Step of each group's network while den switches the DAC's half-unit cell in
+    real half_mv [0:5];
+
     // Networks to rfp - rfn at fLO, and the full-scale carrier at the networks
     real path_gain [0:1];
     real path_lag_deg [0:1];
@@ -44,56 +47,62 @@ module choir_trim_plant (
     // because two initial blocks at time zero run in no fixed order
     initial cmp = 1'b0;
 
-    // v = base + sum of the steps of the bits that are set
-    function automatic real network_mv(input int group, input logic [5:0] code);
+    // v = base + sum of the steps of the bits that are set, plus the half-unit cell with den high
+    function automatic real network_mv(input int group, input logic [5:0] code, input logic half);
         real v;
         v = base_mv[group];
         for (int b = 0; b < 6; b++)
             if (code[b]) v += step_mv[6 * group + b];
+        if (half) v += half_mv[group];
         return v;
     endfunction
 
     // Channel offset as the centre group sees it: groups a and c lead and lag by 45 degrees, and
     // weigh 5 against the centre's 7
-    function automatic real channel_re(input int channel, input logic [5:0] code);
-        return (7.0 * network_mv(3 * channel + 1, code) + 5.0 * $cos(45.0 * DEG) *
-                (network_mv(3 * channel, code) + network_mv(3 * channel + 2, code))) /
+    function automatic real channel_re(input int channel, input logic [5:0] code, input logic half);
+        return (7.0 * network_mv(3 * channel + 1, code, half) + 5.0 * $cos(45.0 * DEG) *
+                (network_mv(3 * channel, code, half) + network_mv(3 * channel + 2, code, half))) /
                (7.0 + 10.0 * $cos(45.0 * DEG));
     endfunction
 
-    function automatic real channel_im(input int channel, input logic [5:0] code);
-        return 5.0 * $sin(45.0 * DEG) * (network_mv(3 * channel, code) - network_mv(3 * channel + 2, code)) /
+    function automatic real channel_im(input int channel, input logic [5:0] code, input logic half);
+        return 5.0 * $sin(45.0 * DEG) *
+               (network_mv(3 * channel, code, half) - network_mv(3 * channel + 2, code, half)) /
                (7.0 + 10.0 * $cos(45.0 * DEG));
     endfunction
 
     // Leak at rfp - rfn: L = sum over channels of path_gain * exp(-j lag) * offset
-    function automatic real leak_re(input logic [5:0] ci, input logic [5:0] cq);
+    function automatic real leak_re(input logic [5:0] ci, input logic [5:0] cq, input logic half);
         real sum = 0.0;
         for (int c = 0; c < 2; c++)
-            sum += 1e-3 * path_gain[c] * (channel_re(c, c == 0 ? ci : cq) * $cos(path_lag_deg[c] * DEG) +
-                                          channel_im(c, c == 0 ? ci : cq) * $sin(path_lag_deg[c] * DEG));
+            sum += 1e-3 * path_gain[c] *
+                   (channel_re(c, c == 0 ? ci : cq, half) * $cos(path_lag_deg[c] * DEG) +
+                    channel_im(c, c == 0 ? ci : cq, half) * $sin(path_lag_deg[c] * DEG));
         return sum;
     endfunction
 
-    function automatic real leak_im(input logic [5:0] ci, input logic [5:0] cq);
+    function automatic real leak_im(input logic [5:0] ci, input logic [5:0] cq, input logic half);
         real sum = 0.0;
         for (int c = 0; c < 2; c++)
-            sum += 1e-3 * path_gain[c] * (channel_im(c, c == 0 ? ci : cq) * $cos(path_lag_deg[c] * DEG) -
-                                          channel_re(c, c == 0 ? ci : cq) * $sin(path_lag_deg[c] * DEG));
+            sum += 1e-3 * path_gain[c] *
+                   (channel_im(c, c == 0 ? ci : cq, half) * $cos(path_lag_deg[c] * DEG) -
+                    channel_re(c, c == 0 ? ci : cq, half) * $sin(path_lag_deg[c] * DEG));
         return sum;
     endfunction
 
     // Leak along a set's axis: |L| cos(delay - axis) = Re(L exp(j axis))
-    function automatic real projection(input logic set, input logic [5:0] ci, input logic [5:0] cq);
-        return leak_re(ci, cq) * $cos(axis_deg[set] * DEG) - leak_im(ci, cq) * $sin(axis_deg[set] * DEG);
+    function automatic real projection(input logic set, input logic [5:0] ci, input logic [5:0] cq,
+                                       input logic half);
+        return leak_re(ci, cq, half) * $cos(axis_deg[set] * DEG) -
+               leak_im(ci, cq, half) * $sin(axis_deg[set] * DEG);
     endfunction
 
     // Held output: the level, plus half of the gain times the leak, inverted by the swap, plus
-    // that order's offset after the mixer
+    // that order's offset after the mixer. The detector only samples in a trim, with den high.
     function automatic real detector_v(input logic set, input logic swapped,
                                        input logic [5:0] ci, input logic [5:0] cq);
         real leak_part, offset;
-        leak_part = det_gain[set] * projection(set, ci, cq);
+        leak_part = det_gain[set] * projection(set, ci, cq, 1'b1);
         offset = 1e-3 * (swapped ? det_offset_swapped_mv[set] : det_offset_direct_mv[set]);
         return detector_level_v + ((swapped ? -leak_part : leak_part) + offset) / 2.0;
     endfunction
@@ -108,11 +117,11 @@ module choir_trim_plant (
 
     always @(posedge cmp_clk) #1 cmp = cmp_swap ? decision(held_b, held_a) : decision(held_a, held_b);
 
-    // Carrier at the upper sideband over the leak, at the output
+    // Carrier at the upper sideband over the leak, at the output, in transmit with den low
     function automatic real lrr_db(input logic [5:0] ci, input logic [5:0] cq);
         real re, im, carrier_re, carrier_im, lag_i, lag_q;
-        re = leak_re(ci, cq);
-        im = leak_im(ci, cq);
+        re = leak_re(ci, cq, 1'b0);
+        im = leak_im(ci, cq, 1'b0);
         lag_i = path_lag_deg[0] * DEG;
         lag_q = path_lag_deg[1] * DEG - 90.0 * DEG;
         carrier_re = (carrier_v[0] * path_gain[0] * $cos(lag_i) + carrier_v[1] * path_gain[1] * $cos(lag_q)) / 2.0;
@@ -128,8 +137,8 @@ module choir_trim_plant (
         high_i = channel == 0 ? 6'd63 : 6'd32;
         low_q = channel == 0 ? 6'd32 : 6'd0;
         high_q = channel == 0 ? 6'd32 : 6'd63;
-        moved = $atan2(-(leak_im(high_i, high_q) - leak_im(low_i, low_q)),
-                       leak_re(high_i, high_q) - leak_re(low_i, low_q)) / DEG;
+        moved = $atan2(-(leak_im(high_i, high_q, 1'b0) - leak_im(low_i, low_q, 1'b0)),
+                       leak_re(high_i, high_q, 1'b0) - leak_re(low_i, low_q, 1'b0)) / DEG;
         error = axis_deg[channel] - moved;
         while (error > 180.0) error -= 360.0;
         while (error <= -180.0) error += 360.0;
@@ -169,6 +178,12 @@ module choir_trim_loop;
         plant.base_mv[3] = base_qa;
         plant.base_mv[4] = base_qb;
         plant.base_mv[5] = base_qc;
+        plant.half_mv[0] = half_ia;
+        plant.half_mv[1] = half_ib;
+        plant.half_mv[2] = half_ic;
+        plant.half_mv[3] = half_qa;
+        plant.half_mv[4] = half_qb;
+        plant.half_mv[5] = half_qc;
         plant.step_mv[0] = step_ia_0;  plant.step_mv[1] = step_ia_1;  plant.step_mv[2] = step_ia_2;
         plant.step_mv[3] = step_ia_3;  plant.step_mv[4] = step_ia_4;  plant.step_mv[5] = step_ia_5;
         plant.step_mv[6] = step_ib_0;  plant.step_mv[7] = step_ib_1;  plant.step_mv[8] = step_ib_2;
@@ -207,8 +222,9 @@ module choir_trim_loop;
         @(negedge clk) en = 1'b1;
         repeat (4) @(posedge clk);
         untrimmed = plant.lrr_db(code_i, code_q);
-        $display("model: codes %0d %0d before trim, axis errors %0.1f and %0.1f deg",
-                 code_i, code_q, plant.axis_error_deg(0), plant.axis_error_deg(1));
+        $display("model: codes %0d %0d before trim", code_i, code_q);
+        $display("axis_error_i_deg = %0.4f", plant.axis_error_deg(0));
+        $display("axis_error_q_deg = %0.4f", plant.axis_error_deg(1));
 
         @(negedge clk) trim = 1'b1;
         repeat (4) @(posedge clk);

@@ -35,6 +35,7 @@ module choir_trim (
     localparam int DECIDE   = CLK2_OFF + 1;
 
     localparam logic [5:0] MID = 6'd32;
+    localparam logic [1:0] LAST_PASS = 2'd2;
 
     // Synchronise the asynchronous controls
     logic [1:0] en_sync, trim_sync, load_sync;
@@ -63,7 +64,7 @@ module choir_trim (
 
     // Search state
     logic       busy;
-    logic       pass;
+    logic [1:0] pass;
     logic [2:0] bit_index;
     logic [6:0] step;
     logic       above, below;
@@ -93,7 +94,7 @@ module choir_trim (
             cmp_clk    <= 1'b0;
             cmp_swap   <= 1'b0;
             busy       <= 1'b0;
-            pass       <= 1'b0;
+            pass       <= '0;
             bit_index  <= 3'd5;
             step       <= '0;
             above      <= 1'b0;
@@ -102,7 +103,9 @@ module choir_trim (
             saved_q    <= MID;
             saved_done <= 1'b0;
         end else if (!busy) begin
-            // Start a trim, or load stored codes
+            // Start a trim from both codes at mid-scale, or load stored codes. den also switches
+            // each DAC's half-unit cell, so every trial is judged half an LSB below its code and
+            // the final codes apply without it.
             if (en_s && trim_rise) begin
                 saved_i    <= code_i;
                 saved_q    <= code_q;
@@ -111,9 +114,10 @@ module choir_trim (
                 den        <= 1'b1;
                 selq       <= 1'b0;
                 busy       <= 1'b1;
-                pass       <= 1'b0;
+                pass       <= '0;
                 bit_index  <= 3'd5;
                 code_i     <= MID;
+                code_q     <= MID;
                 step       <= 7'(-WARMUP);
             end else if (en_s && load_rise) begin
                 code_i <= code_i_in;
@@ -159,7 +163,7 @@ module choir_trim (
                     cmp_swap <= 1'b0;
                     step     <= '0;
 
-                    // Store the bit, then try the next one, the next code or the next pass
+                    // Store the bit, then try the next one, the next code or the next of three passes
                     if (bit_index != 3'd0) begin
                         bit_index <= bit_index - 3'd1;
                         if (selq) code_q <= decided | (6'd1 << (bit_index - 3'd1));
@@ -169,11 +173,11 @@ module choir_trim (
                         code_q    <= MID;
                         selq      <= 1'b1;
                         bit_index <= 3'd5;
-                    end else if (!pass) begin
+                    end else if (pass != LAST_PASS) begin
                         code_q    <= decided;
                         code_i    <= MID;
                         selq      <= 1'b0;
-                        pass      <= 1'b1;
+                        pass      <= pass + 2'd1;
                         bit_index <= 3'd5;
                     end else begin
                         code_q <= decided;

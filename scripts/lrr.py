@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "choir_trim_loop.sv"
 LOGIC = ROOT / "rtl" / "choir_trim.sv"
 FULL_SCALE = 0.3
-CODES = (0, 1, 2, 4, 8, 16, 32, 33)
+CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 GROUPS = ("ia", "ib", "ic", "qa", "qb", "qc")
+GROUP_STEP_SPREAD = 0.01
+SPREAD = 1 + 10 / 7 * math.cos(math.pi / 4)
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-INDEXED = re.compile(r"^(net \w+ \d+|held \d+)\s*=\s*([-+0-9.eE]+)\s*$")
+INDEXED = re.compile(r"^(net \w+ \w+|held \d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class Failure(Exception):
@@ -66,40 +68,85 @@ def need(figures, name, deck):
     return figures[name]
 
 
-def fit(top, detector, comparator):
-    """Turn the block runs into the model's parameters."""
-    net = {(group, code): need(top, f"net {group} {code}", "lrr_top") for group in GROUPS
-           for code in CODES}
+def channel_mv(values):
+    """A channel's offset as its centre group sees it, from its groups' values a, b, c."""
+    a, b, c = values
+    return complex(7 * b + 5 * math.cos(math.pi / 4) * (a + c),
+                   5 * math.sin(math.pi / 4) * (a - c)) / (7 + 10 * math.cos(math.pi / 4))
 
-    # Network offsets with every code bit low, and each bit's step, in mV
+
+def ab_step_mv(parameters, channel, values):
+    """Step at A - B, in mV, when a channel's networks move by values, as the plant computes it."""
+    name = "iq"[channel]
+    moved = channel_mv(values)
+    leak = 1e-3 * parameters[f"path_{name}_gain"] * moved * cmath.exp(
+        -1j * math.radians(parameters[f"path_{name}_lag_deg"]))
+    along = (leak * cmath.exp(1j * math.radians(parameters[f"axis_{name}_deg"]))).real
+    return 1000 * parameters[f"det_{name}_gain"] * along
+
+
+def fit(top, detector, comparator):
+    """Turn the block runs into the model's parameters and the figures of the trim path."""
+    net = {(group, state, code): need(top, f"net {group} {state}{code}", "lrr_top")
+           for group in GROUPS for state, codes in (("b", CODES), ("c", (0, 63))) for code in codes}
+    with_den = {group: need(top, f"net {group} den32", "lrr_top") for group in GROUPS}
+
+    # Each group's load factor: state B loads it one way and state C the other, and the running LO
+    # loads it with their mean. The follower is a Thevenin source, so one factor scales its offset
+    # and every step alike.
     parameters = {}
+    figures = {}
+    full_scale = {}
     for group in GROUPS:
-        parameters[f"base_{group}"] = net[group, 0]
+        step_b = net[group, "b", 63] - net[group, "b", 0]
+        step_c = net[group, "c", 63] - net[group, "c", 0]
+        if step_b == 0 or step_b * step_c <= 0:
+            raise Failure(f"group {group}'s full-scale steps {step_b:.3f} and {step_c:.3f} mV "
+                          "in states B and C do not agree in sign")
+        load = (1 + step_c / step_b) / 2
+        full_scale[group] = load * step_b
+        parameters[f"base_{group}"] = load * net[group, "b", 0]
+        parameters[f"half_{group}"] = load * (with_den[group] - net[group, "b", 32])
         for bit in range(6):
-            parameters[f"step_{group}_{bit}"] = net[group, 1 << bit] - net[group, 0]
+            parameters[f"step_{group}_{bit}"] = load * (net[group, "b", 1 << bit] - net[group, "b", 0])
+        print(f"fit: group {group} load factor {load:.5f}, full-scale step {full_scale[group]:.3f} mV, "
+              f"half-unit cell {parameters[f'half_{group}']:.4f} mV")
 
     # Superposition of the bits must hold, or the model's DAC is wrong
     worst = 0.0
     for group in GROUPS:
-        for code in (32, 33):
-            built = net[group, 0] + sum(parameters[f"step_{group}_{bit}"]
-                                        for bit in range(6) if code >> bit & 1)
-            worst = max(worst, abs(built - net[group, code]))
-    lsb = abs(parameters["step_ib_0"])
-    print(f"fit: DAC LSB at the I networks {lsb:.3f} mV, superposition error {worst:.4f} mV")
-    if worst > 0.1 * lsb:
-        raise Failure(f"DAC bits do not add up: {worst:.4f} mV against an LSB of {lsb:.3f} mV")
+        for code in (32, 63):
+            built = net[group, "b", 0] + sum(net[group, "b", 1 << bit] - net[group, "b", 0]
+                                             for bit in range(6) if code >> bit & 1)
+            worst = max(worst, abs(built - net[group, "b", code]))
+    lsb = {group: abs(full_scale[group]) / 63 for group in GROUPS}
+    figures["lsb_net_mv"] = sum(lsb.values()) / len(lsb)
+    print(f"fit: DAC LSB at the networks {min(lsb.values()):.4f} to {max(lsb.values()):.4f} mV, "
+          f"superposition error {worst:.4f} mV")
+    if worst > 0.1 * min(lsb.values()):
+        raise Failure(f"DAC bits do not add up: {worst:.4f} mV against an LSB of "
+                      f"{min(lsb.values()):.3f} mV")
+
+    # A channel's three groups must step alike, or the trim leaves a residue at the harmonics
+    for channel in ("i", "q"):
+        steps = [full_scale[channel + letter] for letter in "abc"]
+        mean = sum(steps) / 3
+        difference = (max(steps) - min(steps)) / abs(mean)
+        print(f"fit: channel {channel.upper()} group full-scale steps differ by {100 * difference:.3f} %")
+        if difference > GROUP_STEP_SPREAD:
+            raise Failure(f"channel {channel.upper()}'s group full-scale steps "
+                          f"{', '.join(f'{step:.3f}' for step in steps)} mV differ by "
+                          f"{100 * difference:.2f} %, more than {100 * GROUP_STEP_SPREAD:.0f} %")
 
     # Path from the networks to rfp - rfn at fLO: the centre group's current-driven path over its
     # source resistance, with groups a and c at 45 degrees on either side, and the staircase's
     # fundamental (4/pi of a square wave). Q runs 90 degrees behind I.
-    spread = 1 + 10 / 7 * math.cos(math.pi / 4)
     paths = {}
     for channel in ("i", "q"):
         path = complex(need(top, f"path_{channel}_re", "lrr_top"),
                        need(top, f"path_{channel}_im", "lrr_top"))
         source = need(top, f"source_{channel}", "lrr_top")
-        paths[channel] = 4 / math.pi * spread * path / source
+        paths[channel] = 4 / math.pi * SPREAD * path / source
     paths["q"] *= cmath.exp(-0.5j * math.pi)
     for channel, path in paths.items():
         parameters[f"path_{channel}_gain"] = abs(path)
@@ -131,7 +178,20 @@ def fit(top, detector, comparator):
               f"offsets {1000 * stage_gain * direct:.2f} and {1000 * stage_gain * swapped:.2f} mV")
     parameters["detector_level_v"] = need(top, "detector_level", "lrr_top")
     parameters["comparator_offset_mv"] = need(comparator, "comparator_offset_mv", "mm_comparator")
-    return parameters
+
+    # One LSB at A - B on each axis, every group of the channel moving by its own LSB, and the
+    # detector's direct-against-swapped offset there
+    lsb_ab = []
+    for channel, name in enumerate("iq"):
+        values = [full_scale[name + letter] / 63 for letter in "abc"]
+        lsb_ab.append(abs(ab_step_mv(parameters, channel, values)))
+    figures["lsb_step_ab_mv"] = min(lsb_ab)
+    figures["det_offset_split_mv"] = max(
+        abs(parameters[f"det_{name}_offset_direct_mv"] - parameters[f"det_{name}_offset_swapped_mv"]) / 2
+        for name in "iq")
+    print(f"fit: one LSB at A - B {lsb_ab[0]:.2f} mV (I) and {lsb_ab[1]:.2f} mV (Q), comparator offset "
+          f"{parameters['comparator_offset_mv']:.2f} mV")
+    return parameters, figures
 
 
 def write_parameters(parameters, path, corner, seed):
@@ -175,19 +235,21 @@ def main():
     detector, seconds_detector = run_deck(benches / "lrr_det.sp", {}, directory, header, netlist)
 
     # Fit and model
-    parameters = fit(top, detector, comparator)
+    parameters, figures = fit(top, detector, comparator)
     write_parameters(parameters, directory / "lrr_parameters.svh", corner, seed)
     log = run_model(directory)
     print(log, end="")
 
-    figures = {}
+    printed = {}
     for line in log.splitlines():
         match = FIGURE.match(line.strip())
         if match:
-            figures[match.group(1)] = float(match.group(2))
-    for name in ("lrr_db", "lrr_untrimmed_db"):
-        if name not in figures or not math.isfinite(figures[name]):
+            printed[match.group(1)] = float(match.group(2))
+    for name in ("lrr_db", "lrr_untrimmed_db", "axis_error_i_deg", "axis_error_q_deg"):
+        if name not in printed or not math.isfinite(printed[name]):
             raise Failure(f"the model printed no {name}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
     print(f"Total analysis time (seconds) = {seconds_top + seconds_comparator + seconds_detector}")
 
 

@@ -14,13 +14,25 @@ lrr = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(lrr)
 
 
-def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3, -0.2e-3)):
-    """Figures that the three decks would print for a known plant."""
+LOADS = {"ia": (0.96, 1.0), "ib": (0.97, 1.0), "ic": (1.0, 0.96),
+         "qa": (1.0, 0.95), "qb": (1.0, 0.97), "qc": (0.95, 1.0)}
+
+
+def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3, -0.2e-3),
+               half_mv=-0.4, group_steps=None):
+    """Figures that the three decks would print for a known plant. Each group's value with the LO
+    running is its open-circuit value times the mean of its load factors in states B and C."""
     top = {}
     for group in lrr.GROUPS:
         base = -20.0 if group.startswith("i") else -12.0
+        step = step_mv * (group_steps or {}).get(group, 1.0)
+        load_b, load_c = LOADS[group]
+        scale = 2 / (load_b + load_c)
         for code in lrr.CODES:
-            top[f"net {group} {code}"] = base + step_mv * code
+            top[f"net {group} b{code}"] = load_b * scale * (base + step * code)
+        for code in (0, 63):
+            top[f"net {group} c{code}"] = load_c * scale * (base + step * code)
+        top[f"net {group} den32"] = load_b * scale * (base + step * 32 + half_mv)
     top.update(path_i_re=100.0, path_i_im=-100.0, path_q_re=100.0, path_q_im=-100.0,
                source_i=1000.0, source_q=500.0, bb_gain_i=0.9, bb_gain_q=0.8,
                detector_level=0.75)
@@ -39,8 +51,8 @@ def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3
 
 
 def test_known_plant():
-    print("fitting a plant with known axes, gains and offsets")
-    parameters = lrr.fit(*block_runs())
+    print("fitting a plant with known axes, gains, offsets and group loads")
+    parameters, figures = lrr.fit(*block_runs())
     assert parameters["axis_i_deg"] == pytest.approx(40.0, abs=1e-9)
     assert parameters["axis_q_deg"] == pytest.approx(130.0, abs=1e-9)
     assert parameters["det_i_gain"] == pytest.approx(20.0)
@@ -57,22 +69,55 @@ def test_known_plant():
     assert parameters["carrier_q_v"] == pytest.approx(0.24)
     assert parameters["step_ib_3"] == pytest.approx(6.4)
     assert parameters["base_qc"] == pytest.approx(-12.0)
+    assert parameters["half_ia"] == pytest.approx(-0.4)
+    assert parameters["half_qc"] == pytest.approx(-0.4)
     assert parameters["comparator_offset_mv"] == -3.5
+    assert figures["lsb_net_mv"] == pytest.approx(0.8)
+    assert figures["det_offset_split_mv"] == pytest.approx(7.5)
+
+    # One LSB on every group of a channel moves its centre value by one LSB, so at A - B it is
+    # the path gain, the detector gain and the cosine of the angle between leak and axis
+    along = math.cos(math.radians(parameters["axis_i_deg"] - parameters["path_i_lag_deg"]))
+    expected = 1000 * 20.0 * 1e-3 * parameters["path_i_gain"] * 0.8 * abs(along)
+    assert figures["lsb_step_ab_mv"] == pytest.approx(expected)
+
+
+def test_frozen_state_alone_is_not_used():
+    # State B alone would read group ia's steps 2 % low; the fit takes the mean of B and C
+    top, detector, comparator = block_runs()
+    parameters, _ = lrr.fit(top, detector, comparator)
+    frozen = top["net ia b1"] - top["net ia b0"]
+    print(f"state B alone {frozen:.4f} mV, fitted {parameters['step_ia_0']:.4f} mV")
+    assert frozen == pytest.approx(0.8 * 0.96 / 0.98)
+    assert parameters["step_ia_0"] == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("group, factor, fails", [("ib", 1.02, True), ("qc", 0.98, True),
+                                                  ("ia", 1.008, False)])
+def test_group_step_difference(group, factor, fails):
+    # A channel's three group full-scale steps must agree within 1 %
+    print(f"group {group}'s steps scaled by {factor}")
+    runs = block_runs(group_steps={group: factor})
+    if fails:
+        with pytest.raises(lrr.Failure, match="differ by"):
+            lrr.fit(*runs)
+    else:
+        lrr.fit(*runs)
 
 
 def test_axes_in_every_quadrant():
     # Unequal axes in both sets, one past 180 deg, so a swapped sine or cosine shows
     for axis_i, axis_q in ((-70.0, 95.0), (170.0, 300.0)):
         print(f"fitting axes {axis_i} and {axis_q} deg")
-        parameters = lrr.fit(*block_runs(axis_i=axis_i, axis_q=axis_q))
+        parameters, _ = lrr.fit(*block_runs(axis_i=axis_i, axis_q=axis_q))
         assert math.cos(math.radians(parameters["axis_i_deg"] - axis_i)) == pytest.approx(1.0)
         assert math.cos(math.radians(parameters["axis_q_deg"] - axis_q)) == pytest.approx(1.0)
 
 
 def test_missing_figure_fails():
     top, detector, comparator = block_runs()
-    del top["net qa 16"]
-    with pytest.raises(lrr.Failure, match="net qa 16"):
+    del top["net qa b16"]
+    with pytest.raises(lrr.Failure, match="net qa b16"):
         lrr.fit(top, detector, comparator)
     top, detector, comparator = block_runs()
     with pytest.raises(lrr.Failure, match="comparator_offset_mv"):
@@ -88,7 +133,7 @@ def test_garbled_figure_fails():
 
 def test_bits_that_do_not_add_up_fail():
     top, detector, comparator = block_runs()
-    top["net ib 33"] += 0.5
+    top["net ib b63"] += 0.5
     with pytest.raises(lrr.Failure, match="do not add up"):
         lrr.fit(top, detector, comparator)
 

@@ -14,12 +14,14 @@ GROUPS = ("ia", "ib", "ic", "qa", "qb", "qc")
 
 
 def plant(lsb_mv, null_i, null_q, lag_i, axis_error_deg=0.0, comparator_offset_mv=0.0,
-          carrier_v=0.3):
-    """Parameters of an ideal plant: equal groups, binary bits, unit path gains."""
+          carrier_v=0.3, split_mv=0.0):
+    """Parameters of an ideal plant: equal groups, binary bits, a half-unit cell of half an LSB,
+    unit path gains. split_mv is half the detector's direct offset less its swapped one."""
     parameters = {}
     for group in GROUPS:
         null = null_i if group.startswith("i") else null_q
         parameters[f"base_{group}"] = -lsb_mv * null
+        parameters[f"half_{group}"] = -lsb_mv / 2
         for bit in range(6):
             parameters[f"step_{group}_{bit}"] = lsb_mv * 2 ** bit
     parameters.update(
@@ -27,8 +29,8 @@ def plant(lsb_mv, null_i, null_q, lag_i, axis_error_deg=0.0, comparator_offset_m
         carrier_i_v=carrier_v, carrier_q_v=carrier_v,
         axis_i_deg=lag_i + axis_error_deg, axis_q_deg=lag_i + 90.0 + axis_error_deg,
         det_i_gain=30.0, det_q_gain=30.0,
-        det_i_offset_direct_mv=0.0, det_i_offset_swapped_mv=0.0,
-        det_q_offset_direct_mv=0.0, det_q_offset_swapped_mv=0.0,
+        det_i_offset_direct_mv=split_mv, det_i_offset_swapped_mv=-split_mv,
+        det_q_offset_direct_mv=split_mv, det_q_offset_swapped_mv=-split_mv,
         detector_level_v=0.7, comparator_offset_mv=comparator_offset_mv)
     return parameters
 
@@ -53,14 +55,32 @@ def run_model(parameters, folder):
 
 def test_dr5_residual(tmp_path):
     # Both axes 0.97 LSB above a code, no comparator offset, the LSB 9 % above 1.1 mV as at
-    # slow_cold: the sign-only search stops at the code below, leaving 0.97 LSB on each axis.
+    # slow_cold. A sign-only search would stop at the code below and leave 0.97 LSB on each axis;
+    # judged half an LSB low, every trial ends at the nearer code, 0.03 LSB from the null.
     lsb = 1.1 * 1.09
     figures, codes = run_model(plant(lsb, 20.97, 40.97, lag_i=40.0), tmp_path)
-    assert codes == (20, 40)
-    expected = 20 * math.log10(300.0 / (math.sqrt(2) * 0.97 * lsb))
+    assert codes == (21, 41)
+    expected = 20 * math.log10(300.0 / (math.sqrt(2) * 0.03 * lsb))
     print(f"LRR {figures['lrr_db']:.2f} dB, expected {expected:.2f} dB")
     assert figures["lrr_db"] == pytest.approx(expected, abs=0.01)
     assert figures["lrr_db"] >= 40.0
+
+
+@pytest.mark.parametrize("comparator_lsb, split_lsb", [(1 / 3, 0.0), (-1 / 3, 0.0), (0.0, -1 / 3),
+                                                      (0.0, 1 / 3), (1 / 6, -1 / 6)])
+@pytest.mark.parametrize("null_i, null_q", [(20.17, 40.83), (33.5, 29.52), (12.82, 51.18)])
+def test_one_sided_offsets(tmp_path, comparator_lsb, split_lsb, null_i, null_q):
+    # One-sided offsets of a third of one LSB's step at A - B: the comparator's offset, the
+    # detector's direct-against-swapped offset, or both. Each axis must end within 0.83 LSB.
+    lsb = 1.05
+    step_ab_mv = 30.0 * lsb
+    figures, codes = run_model(plant(lsb, null_i, null_q, lag_i=67.0,
+                                     comparator_offset_mv=comparator_lsb * step_ab_mv,
+                                     split_mv=split_lsb * step_ab_mv), tmp_path)
+    errors = (codes[0] - null_i, codes[1] - null_q)
+    print(f"codes {codes}, errors {errors[0]:+.2f} and {errors[1]:+.2f} LSB, "
+          f"LRR {figures['lrr_db']:.1f} dB")
+    assert max(abs(error) for error in errors) <= 0.5 + 1 / 3 + 1e-6
 
 
 def recorded_axes():
@@ -82,8 +102,8 @@ def recorded_axes():
 
 @pytest.mark.parametrize("lag_error_deg", [-20.0, 20.0])
 def test_band_edge_axes(tmp_path, lag_error_deg):
-    # Each recorded axis with the leak's direction 30 degrees to either side, from an untrimmed
-    # leak near the end of the DAC's range on both axes: two passes must reach 40 dB
+    # Each recorded axis with the leak's direction 20 degrees to either side, from an untrimmed
+    # leak near the end of the DAC's range on both axes: three passes must reach 40 dB
     for index, axis in enumerate(recorded_axes()):
         folder = tmp_path / f"axis{index}"
         folder.mkdir()

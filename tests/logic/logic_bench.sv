@@ -61,11 +61,13 @@ module logic_bench;
             timing_errors++;
     always @(posedge cmp_clk) if (!(hold_a === 1'b1 && hold_b === 1'b1)) timing_errors++;
 
-    // Plant: equal groups, LSB_MV a code, axes at the path's own direction plus a given error
+    // Plant: equal groups, LSB_MV a code and half of it for the half-unit cell, axes at the
+    // path's own direction plus a given error
     task automatic set_plant(input real null_i, input real null_q, input real axis_error_deg,
                              input real comparator_offset_mv);
         for (int g = 0; g < 6; g++) begin
             plant.base_mv[g] = -LSB_MV * (g < 3 ? null_i : null_q);
+            plant.half_mv[g] = -LSB_MV / 2.0;
             for (int b = 0; b < 6; b++) plant.step_mv[6 * g + b] = LSB_MV * (1 << b);
         end
         plant.path_gain[0] = 1.0;
@@ -86,7 +88,7 @@ module logic_bench;
         plant.comparator_offset_mv = comparator_offset_mv;
     endtask
 
-    // Reference search: the same rule on the same plant, I then Q, two passes
+    // Reference search: the same rule on the same plant, with the half-unit cell in
     function automatic logic [5:0] search(input logic set, input logic [5:0] other);
         logic [5:0] code = '0;
         for (int b = 5; b >= 0; b--) begin
@@ -102,12 +104,13 @@ module logic_bench;
         return code;
     endfunction
 
-    // The first I search runs with Q at its code from before the trim
-    task automatic reference(input logic [5:0] start_q, output logic [5:0] ci, output logic [5:0] cq);
-        ci = search(1'b0, start_q);
-        cq = search(1'b1, ci);
-        ci = search(1'b0, cq);
-        cq = search(1'b1, ci);
+    // Three passes of I then Q, the first I search with Q at mid-scale
+    task automatic reference(output logic [5:0] ci, output logic [5:0] cq);
+        cq = 6'd32;
+        repeat (3) begin
+            ci = search(1'b0, cq);
+            cq = search(1'b1, ci);
+        end
     endtask
 
     task automatic clocks(input int n);
@@ -139,26 +142,44 @@ module logic_bench;
         clocks(2);
     endtask
 
-    // One trim against the reference; with a small comparator offset and no axis error the
-    // null lies within one LSB below each code
+    // A code within margin of its null, the null taken inside the DAC's range
+    function automatic bit near(input logic [5:0] code, input real null_code, input real margin);
+        real target;
+        target = null_code > 63.0 ? 63.0 : (null_code < 0.0 ? 0.0 : null_code);
+        return real'(code) <= target + margin + 1e-6 && real'(code) >= target - margin - 1e-6;
+    endfunction
+
+    // Passes: each rise of selq starts the Q search of one pass
+    int q_searches = 0;
+    always @(posedge selq) q_searches++;
+
+    // One trim against the reference. With a small comparator offset and no axis error each code
+    // lies within half an LSB of its null, because every trial is judged half an LSB low.
     task automatic run_trim(input real null_i, input real null_q, input real axis_error_deg,
                             input real comparator_offset_mv, input string name);
         logic [5:0] ei, eq;
+        real margin;
         set_plant(null_i, null_q, axis_error_deg, comparator_offset_mv);
-        reference(code_q, ei, eq);
+        reference(ei, eq);
         $display("trim %s: nulls %0.2f %0.2f, axis error %0.1f deg, comparator offset %0.1f mV",
                  name, null_i, null_q, axis_error_deg, comparator_offset_mv);
         pulse_trim();
+        q_searches = 0;
         clocks(6);
         check(done === 1'b0 && den === 1'b1, $sformatf("%s: running, done low, den high", name));
+        check(code_i === 6'd32 && code_q === 6'd32,
+              $sformatf("%s: codes %0d %0d at the start, both 32", name, code_i, code_q));
         wait_done();
         check(done === 1'b1 && den === 1'b0, $sformatf("%s: done high, den low at the end", name));
+        check(q_searches == 3, $sformatf("%s: %0d passes", name, q_searches));
         check(code_i === ei && code_q === eq,
               $sformatf("%s: codes %0d %0d, reference %0d %0d", name, code_i, code_q, ei, eq));
+        margin = 0.5 + (comparator_offset_mv < 0.0 ? -comparator_offset_mv : comparator_offset_mv) /
+                       (plant.det_gain[0] * LSB_MV);
         if (axis_error_deg == 0.0 && comparator_offset_mv < 10.0 && comparator_offset_mv > -10.0)
-            check(real'(code_i) <= null_i + 1e-6 && real'(code_i) > null_i - 1.0 &&
-                  real'(code_q) <= null_q + 1e-6 && real'(code_q) > null_q - 1.0,
-                  $sformatf("%s: codes %0d %0d within 1 LSB below the nulls", name, code_i, code_q));
+            check(near(code_i, null_i, margin) && near(code_q, null_q, margin),
+                  $sformatf("%s: codes %0d %0d within %0.2f LSB of the nulls or at the range's end",
+                            name, code_i, code_q, margin));
         else if (comparator_offset_mv < 10.0 && comparator_offset_mv > -10.0)
             check(plant.lrr_db(code_i, code_q) > plant.lrr_db(6'd32, 6'd32) ||
                   plant.lrr_db(code_i, code_q) > 45.0,
@@ -218,6 +239,13 @@ module logic_bench;
         run_trim(40.2, 20.9, 12.5, 1.0, "axis error 12.5 deg");
         run_trim(20.9, 40.2, -12.5, -1.0, "axis error -12.5 deg");
 
+        // Codes loaded at the ends of the range: the search must not start from them
+        $display("trims after loads at the ends of the range");
+        pulse_load(6'd0, 6'd63);
+        run_trim(40.2, 20.9, 12.5, 1.0, "after a load of 0 63");
+        pulse_load(6'd63, 6'd0);
+        run_trim(20.9, 40.2, -12.5, -1.0, "after a load of 63 0");
+
         // Ties: a comparator offset of several LSB makes both orders agree near the null
         run_trim(20.4, 44.6, 0.0, 120.0, "ties, positive offset");
         run_trim(37.5, 9.5, 0.0, -120.0, "ties, negative offset");
@@ -228,7 +256,7 @@ module logic_bench;
         begin
             logic [5:0] ei, eq;
             set_plant(29.3, 35.8, 0.0, 1.0);
-            reference(code_q, ei, eq);
+            reference(ei, eq);
             pulse_trim();
             clocks(300);
             pulse_trim();
@@ -241,7 +269,7 @@ module logic_bench;
                   $sformatf("busy: codes %0d %0d, reference %0d %0d", code_i, code_q, ei, eq));
         end
 
-        // en falls in the warm-up and in each search of both passes
+        // en falls in the warm-up, in each search of the first two passes and in the last compare
         $display("en falling during a trim");
         set_plant(50.2, 10.7, 0.0, 1.0);
         pulse_load(6'd21, 6'd42);
@@ -273,6 +301,19 @@ module logic_bench;
         @(posedge hold_b);
         abort_check("en low during a compare in Q of pass 2", 6'd21, 6'd42, 1'b1);
 
+        pulse_trim();
+        repeat (2) @(posedge selq);
+        @(negedge selq);
+        clocks(200);
+        check(selq === 1'b0 && den === 1'b1, "in the I search of pass 3");
+        abort_check("en low in I of pass 3", 6'd21, 6'd42, 1'b1);
+
+        pulse_trim();
+        repeat (3) @(posedge selq);
+        repeat (6) @(posedge hold_b);
+        check(selq === 1'b1 && den === 1'b1, "in the last compare of pass 3");
+        abort_check("en low in the last compare of pass 3", 6'd21, 6'd42, 1'b1);
+
         // A trim with en low does nothing, after a trim was aborted
         @(negedge clk) en = 1'b0;
         pulse_trim();
@@ -295,6 +336,17 @@ module logic_bench;
         @(negedge clk) rst_n = 1'b1;
         clocks(100);
         check(den === 1'b0 && done === 1'b0, "reset during a trim: stays idle");
+
+        // A trim right after a reset, aborted: codes 32 and done low come back
+        $display("trim aborted right after a reset");
+        @(negedge clk) rst_n = 1'b0;
+        clocks(2);
+        @(negedge clk) rst_n = 1'b1;
+        clocks(4);
+        pulse_trim();
+        clocks(300);
+        check(selq === 1'b0 && den === 1'b1 && done === 1'b0, "after a reset: in the I search");
+        abort_check("en low in a trim right after a reset", 6'd32, 6'd32, 1'b0);
 
         // A full trim after the reset still agrees with the reference
         run_trim(17.4, 48.9, 0.0, 1.0, "after reset");
