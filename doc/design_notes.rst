@@ -724,7 +724,10 @@ Leak fitted in a frozen LO state
    networks). The fit fails when a channel's three group full-scale steps differ by more than 1 %.
    It prints each axis error (-26.8 and -26.7 deg), the LSB at the networks, one LSB's step at
    A - B (10.97 mV) and the detector's direct-against-swapped offset there (0.65 mV), all from the
-   model fitted to schematic block runs (``lrr``, tt, no mismatch).
+   model fitted to schematic block runs (``lrr``, tt, no mismatch). Over five seeds at tt the
+   group steps differ by at most 0.075 %, the axis errors read -27.3 to -26.5 deg, and with three
+   passes the trimmed LRR reads 51.3 to 59.8 dB from 20.4 to 36.4 dB untrimmed (``lrr``,
+   ``--samples 5``, model fitted to schematic block runs).
 
 Trim logic through the stock flow
    With 0.1 ns of clock uncertainty on hold as well as setup and a 0.2 ns hold margin, the clock
