@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """LRR of one corner and seed: block runs, fit, trim loop model in Icarus."""
 
+import argparse
 import cmath
 import math
 import os
@@ -26,9 +27,27 @@ class Failure(Exception):
     pass
 
 
+INCLUDE = re.compile(r"""^\.include\s+['"]?([^'"\s]+)""", re.IGNORECASE)
+
+
+def flatten(path):
+    """A deck's lines with the project's own included files read in and $ROOT filled in, so that
+    it runs from any folder."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text()).replace("ROOT/", f"{ROOT}/")
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        included = Path(path.parent, match.group(1)) if match else None
+        if included is not None and included.is_file() and ROOT in included.resolve().parents:
+            lines += [f"* {line.strip()}"] + flatten(included.resolve())
+        else:
+            lines.append(line)
+    return lines
+
+
 def run_deck(deck, parameters, directory, header, netlist):
     """Run one deck behind the run's models and cells, and return what it printed."""
-    lines = deck.read_text().replace("ROOT/", f"{ROOT}/").splitlines()
+    lines = flatten(deck)
     written = directory / f"{deck.stem}.sp"
     body = [lines[0], f".include {header}", f".include {netlist}"]
     body += [f".param {name}={value}" for name, value in parameters.items()]
@@ -217,7 +236,48 @@ def run_model(directory):
     return log
 
 
+def seeded_header(header, seed, directory):
+    """The run's header with the kit's mismatch sections and a fixed seed, as a sample of that seed
+    has it, for a row that has no samples of its own."""
+    text = Path(header).read_text()
+    if "_mismatch" in text:
+        raise Failure("the run's header already holds mismatch sections")
+    text, count = re.subn(r"(?m)^(\.lib \S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib \w+)$", r"\1_mismatch", text)
+    text, seeds = re.subn(r"(?m)^(\.option seed=)\d+", rf"\g<1>{seed}", text)
+    if count != 5 or seeds != 1:
+        raise Failure(f"the run's header {header} is not in the form expected of it")
+    written = directory / f"header_seed_{seed}.spice"
+    written.write_text(text)
+    return str(written)
+
+
+def transmit(deck, codes, directory, header, netlist):
+    """The whole IP on transistors with the trimmed codes loaded: carrier and LO leak."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import tones
+
+    figures, seconds = run_deck(deck, {"trim_code_i": codes[0], "trim_code_q": codes[1]}, directory,
+                                header, netlist)
+    loaded = (int(need(figures, "loaded_code_i", deck.name)), int(need(figures, "loaded_code_q", deck.name)))
+    if loaded != codes:
+        raise Failure(f"the logic holds codes {loaded} at the end of {deck.name}, not the trimmed {codes}")
+    text = (directory / f"{deck.stem}.log").read_text(errors="replace")
+    try:
+        tone = tones.transmit(tones.read_table(text, "vout"), 600e6, 10e6)
+        rate = tones.cpu_per_ns(text)
+    except (tones.MeasureError, ValueError) as error:
+        raise Failure(f"{deck.name}: {error}") from None
+    return {"fund_dbm": tone["fund_dbm"], "lo_dbc": tone["lo_dbc"], "lrr_db": -tone["lo_dbc"],
+            "cpu_s_per_ns": rate}, seconds
+
+
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--seed", type=int,
+                        help="draw mismatch with this seed, for a run that has no sample of its own")
+    parser.add_argument("--transistors", type=Path,
+                        help="then run this whole-IP deck with the trimmed codes loaded")
+    args = parser.parse_args()
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         if name not in os.environ:
             raise Failure(f"{name} is not set")
@@ -225,6 +285,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     seed = os.environ.get("SIGNOFF_SEED", "none")
+    if args.seed is not None:
+        header = seeded_header(header, args.seed, directory)
+        seed = str(args.seed)
+        print(f"lrr: mismatch drawn with seed {seed}", flush=True)
     benches = ROOT / "benches"
 
     # Block runs: the whole IP's operating point, the comparator at its level, the detector alone
@@ -233,12 +297,17 @@ def main():
     comparator, seconds_comparator = run_deck(benches / "mm_comparator.sp", level, directory,
                                               header, netlist)
     detector, seconds_detector = run_deck(benches / "lrr_det.sp", {}, directory, header, netlist)
+    seconds = seconds_top + seconds_comparator + seconds_detector
 
     # Fit and model
     parameters, figures = fit(top, detector, comparator)
     write_parameters(parameters, directory / "lrr_parameters.svh", corner, seed)
     log = run_model(directory)
-    print(log, end="")
+
+    # With a transistor run after it, the model's figures are printed as model_NAME
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        print(f"model_{line.strip()}" if match and args.transistors is not None else line)
 
     printed = {}
     for line in log.splitlines():
@@ -248,9 +317,22 @@ def main():
     for name in ("lrr_db", "lrr_untrimmed_db", "axis_error_i_deg", "axis_error_q_deg"):
         if name not in printed or not math.isfinite(printed[name]):
             raise Failure(f"the model printed no {name}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    print(f"Total analysis time (seconds) = {seconds_top + seconds_comparator + seconds_detector}")
+
+    if args.transistors is None:
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
+    else:
+        codes = re.search(r"model: codes (\d+) (\d+) after trim", log)
+        if not codes:
+            raise Failure("the model printed no trimmed codes")
+        codes = (int(codes.group(1)), int(codes.group(2)))
+        print(f"lrr: the model's trim ends at codes {codes[0]} and {codes[1]}; the model's figures "
+              "above are the model's, the figures below the transistors'", flush=True)
+        measured, seconds_transmit = transmit(ROOT / args.transistors, codes, directory, header, netlist)
+        seconds += seconds_transmit
+        for name, value in measured.items():
+            print(f"{name} = {value:.4f}")
+    print(f"Total analysis time (seconds) = {seconds}")
 
 
 if __name__ == "__main__":
