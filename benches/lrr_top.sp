@@ -24,13 +24,13 @@ rbqn bbqn bbq_n 500
 * decode into the LO state, the code of both DACs and den:
 *
 *  index  LO state  code  den     index  LO state  code  den
-*    0       B       32    1        7       B        1    0
-*    1       B       32    0        8       B        0    0
-*    2       B       63    0        9       C        0    0
-*    3       B       16    0       10       C       63    0
-*    4       B        8    0       11    I centre    32    0
-*    5       B        4    0       12    Q centre    32    0
-*    6       B        2    0
+*    0       B       32    1        4       C        0    0
+*    1       B       32    0        5       C       63    0
+*    2       B       63    0        6    I centre    32    0
+*    3       B        0    0        7    Q centre    32    0
+*
+* Each bit's share of the full-scale step is its current source's share of the bits' current, read
+* at index 1, since every bit drives the same node; that takes five operating points off the run.
 *
 * With the LO running, every group spends half of each period unloaded (all its paths on one side)
 * and half with one outer path crossed against the other five units. States B (lo180 to lo315
@@ -39,8 +39,7 @@ rbqn bbqn bbq_n 500
 * centre states one channel's centre group has all its paths direct (I: lo315 to lo90 high, Q:
 * lo45 to lo180 high).
 vindex index 0 0
-bcode code 0 v = pwl(v(index), 0,32, 1,32, 2,63, 3,16, 4,8, 5,4, 6,2, 7,1, 8,0, 9,0, 10,63, 11,32,
-+ 12,32)
+bcode code 0 v = pwl(v(index), 0,32, 1,32, 2,63, 3,0, 4,0, 5,63, 6,32, 7,32)
 bc0 c0 0 v = {vdd} * (floor(v(code) + 0.01) - 2 * floor((v(code) + 0.01) / 2))
 bc1 c1 0 v = {vdd} * (floor((v(code) + 0.01) / 2) - 2 * floor((v(code) + 0.01) / 4))
 bc2 c2 0 v = {vdd} * (floor((v(code) + 0.01) / 4) - 2 * floor((v(code) + 0.01) / 8))
@@ -50,14 +49,14 @@ bc5 c5 0 v = {vdd} * (floor((v(code) + 0.01) / 32) - 2 * floor((v(code) + 0.01) 
 bden den 0 v = v(index) < 0.5 ? {vdd} : 0
 
 * LO through 50 ohm
-blo0 los0 0 v = v(index) > 8.5 && v(index) < 11.5 ? {vdd} : 0
-blo45 los45 0 v = v(index) > 8.5 ? {vdd} : 0
-blo90 los90 0 v = v(index) > 10.5 ? {vdd} : 0
-blo135 los135 0 v = v(index) > 11.5 ? {vdd} : 0
-blo180 los180 0 v = v(index) < 8.5 || v(index) > 11.5 ? {vdd} : 0
-blo225 los225 0 v = v(index) < 8.5 ? {vdd} : 0
-blo270 los270 0 v = v(index) < 10.5 ? {vdd} : 0
-blo315 los315 0 v = v(index) < 11.5 ? {vdd} : 0
+blo0 los0 0 v = v(index) > 3.5 && v(index) < 6.5 ? {vdd} : 0
+blo45 los45 0 v = v(index) > 3.5 ? {vdd} : 0
+blo90 los90 0 v = v(index) > 5.5 ? {vdd} : 0
+blo135 los135 0 v = v(index) > 6.5 ? {vdd} : 0
+blo180 los180 0 v = v(index) < 3.5 || v(index) > 6.5 ? {vdd} : 0
+blo225 los225 0 v = v(index) < 3.5 ? {vdd} : 0
+blo270 los270 0 v = v(index) < 5.5 ? {vdd} : 0
+blo315 los315 0 v = v(index) < 6.5 ? {vdd} : 0
 rlo0 los0 lo0 50
 rlo45 los45 lo45 50
 rlo90 los90 lo90 50
@@ -94,14 +93,14 @@ iacqn 0 xdut.gqb_n dc 0 ac 0
 .control
 * Figures live in the constant plot, which every analysis can reach
 setplot const
-let net = vector(72) * 0
+let net = vector(36) * 0
 let path = vector(10) * 0
 let gain = vector(3) * 0
 
-* Network offsets of each group in mV at indices 0 to 10, the detector's level in trim mode.
-* A dc sweep of the index, even in steps of a tenth with ramps between the points, fell back to
-* gmin stepping at many points and took as long.
-foreach index 0 1 2 3 4 5 6 7 8 9 10
+* Network offsets of each group in mV at indices 0 to 5, the detector's level in trim mode, and
+* the current of each bit of both DACs in uA
+let current = vector(12) * 0
+foreach index 0 1 2 3 4 5
   alter vindex dc = $index
   op
   let net[6 * $index] = 1000 * (v(xdut.fia_p) - v(xdut.fia_n))
@@ -113,13 +112,28 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10
   if $index = 0
     let gain[2] = (v(xdut.det_a) + v(xdut.det_b)) / 2
   end
+  if $index = 1
+    * bits 0 to 5 are XM3, XM4, XM6, XM10, XM18 and XM34 of choir_trimdac
+    let current[0] = 1e6 * abs(@n.xdut.xdac_i.xm3.nsg13_lv_pmos[ids])
+    let current[1] = 1e6 * abs(@n.xdut.xdac_i.xm4.nsg13_lv_pmos[ids])
+    let current[2] = 1e6 * abs(@n.xdut.xdac_i.xm6.nsg13_lv_pmos[ids])
+    let current[3] = 1e6 * abs(@n.xdut.xdac_i.xm10.nsg13_lv_pmos[ids])
+    let current[4] = 1e6 * abs(@n.xdut.xdac_i.xm18.nsg13_lv_pmos[ids])
+    let current[5] = 1e6 * abs(@n.xdut.xdac_i.xm34.nsg13_lv_pmos[ids])
+    let current[6] = 1e6 * abs(@n.xdut.xdac_q.xm3.nsg13_lv_pmos[ids])
+    let current[7] = 1e6 * abs(@n.xdut.xdac_q.xm4.nsg13_lv_pmos[ids])
+    let current[8] = 1e6 * abs(@n.xdut.xdac_q.xm6.nsg13_lv_pmos[ids])
+    let current[9] = 1e6 * abs(@n.xdut.xdac_q.xm10.nsg13_lv_pmos[ids])
+    let current[10] = 1e6 * abs(@n.xdut.xdac_q.xm18.nsg13_lv_pmos[ids])
+    let current[11] = 1e6 * abs(@n.xdut.xdac_q.xm34.nsg13_lv_pmos[ids])
+  end
 end
 
 * Per channel: the path from the centre group node to rfp - rfn at fLO per ampere, the node's
 * source resistance at 1 MHz, where the coupling capacitors are open, and the baseband gain to
 * the centre network at fBB for the full-scale carrier. With crossed paths in a group the follower
 * pair is shorted through the network and reads 1.5 dB less baseband gain.
-alter vindex dc = 11
+alter vindex dc = 6
 alter @iacip[acmag] = 0.5
 alter @iacin[acmag] = 0.5
 alter @iacin[acphase] = 180
@@ -141,7 +155,7 @@ let gain[0] = abs(v(xdut.fib_p) - v(xdut.fib_n))
 alter @vbip[acmag] = 0
 alter @vbin[acmag] = 0
 
-alter vindex dc = 12
+alter vindex dc = 7
 alter @iacqp[acmag] = 0.5
 alter @iacqn[acmag] = 0.5
 alter @iacqn[acphase] = 180
@@ -163,9 +177,9 @@ let gain[1] = abs(v(xdut.fqb_p) - v(xdut.fqb_n))
 
 * Print every figure by name: state B's codes, state C's, and den high at code 32 in state B
 setplot const
-compose points values 8 7 6 5 4 3 1 2 9 10 0
+compose points values 3 1 2 4 5 0
 let k = 0
-foreach name b0 b1 b2 b4 b8 b16 b32 b63 c0 c63 den32
+foreach name b0 b32 b63 c0 c63 den32
   let index = points[k]
   let group = 0
   foreach group_name ia ib ic qa qb qc
@@ -174,6 +188,12 @@ foreach name b0 b1 b2 b4 b8 b16 b32 b63 c0 c63 den32
     let group = group + 1
   end
   let k = k + 1
+end
+foreach bit 0 1 2 3 4 5
+  let value = current[$bit]
+  echo ibit i $bit = $&value
+  let value = current[$bit + 6]
+  echo ibit q $bit = $&value
 end
 let path_i_re = path[0]
 let path_i_im = path[1]

@@ -662,6 +662,13 @@ LRR run time
    high and the swapped offsets 1.0 and 0.53 mV high at A - B (tt, no mismatch), so the detector's
    offset split that ``lrr`` prints is mostly the run's own settling.
 
+   Every bit of a DAC drives the same node, so each bit's step is its current source's share of
+   the full-scale step. ``lrr_top`` now reads the six bit currents of each DAC at code 32 and no
+   longer steps the single bits: six operating points in place of eleven. On seeds 1 to 3 at tt
+   the trim ends at the same codes, the trimmed LRR moves by at most 0.04 dB and the untrimmed by
+   0.003 dB, and code 32 agrees with the MSB's share within 0.1 uV (``lrr``, model fitted to
+   schematic block runs); ``lrr_top`` takes 28 to 33 s in place of 37 to 47 s.
+
 Model
 -----
 

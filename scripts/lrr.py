@@ -14,13 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "choir_trim_loop.sv"
 LOGIC = ROOT / "rtl" / "choir_trim.sv"
 FULL_SCALE = 0.3
-CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+CODES = (0, 32, 63)
 GROUPS = ("ia", "ib", "ic", "qa", "qb", "qc")
 GROUP_STEP_SPREAD = 0.01
 SPREAD = 1 + 10 / 7 * math.cos(math.pi / 4)
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-INDEXED = re.compile(r"^(net \w+ \w+|held \d+)\s*=\s*([-+0-9.eE]+)\s*$")
+INDEXED = re.compile(r"^(net \w+ \w+|ibit [iq] \d|held \d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 class Failure(Exception):
@@ -109,6 +109,11 @@ def fit(top, detector, comparator):
     net = {(group, state, code): need(top, f"net {group} {state}{code}", "lrr_top")
            for group in GROUPS for state, codes in (("b", CODES), ("c", (0, 63))) for code in codes}
     with_den = {group: need(top, f"net {group} den32", "lrr_top") for group in GROUPS}
+    current = {(channel, bit): need(top, f"ibit {channel} {bit}", "lrr_top")
+               for channel in "iq" for bit in range(6)}
+    for channel in "iq":
+        if min(current[channel, bit] for bit in range(6)) <= 0:
+            raise Failure(f"a bit of the {channel.upper()} DAC carries no current")
 
     # Each group's load factor: state B loads it one way and state C the other, and the running LO
     # loads it with their mean. The follower is a Thevenin source, so one factor scales its offset
@@ -126,18 +131,20 @@ def fit(top, detector, comparator):
         full_scale[group] = load * step_b
         parameters[f"base_{group}"] = load * net[group, "b", 0]
         parameters[f"half_{group}"] = load * (with_den[group] - net[group, "b", 32])
+        # Each bit takes its current's share of the full-scale step
+        total = sum(current[group[0], bit] for bit in range(6))
         for bit in range(6):
-            parameters[f"step_{group}_{bit}"] = load * (net[group, "b", 1 << bit] - net[group, "b", 0])
+            parameters[f"step_{group}_{bit}"] = full_scale[group] * current[group[0], bit] / total
         print(f"fit: group {group} load factor {load:.5f}, full-scale step {full_scale[group]:.3f} mV, "
               f"half-unit cell {parameters[f'half_{group}']:.4f} mV")
 
-    # Superposition of the bits must hold, or the model's DAC is wrong
+    # The MSB's share of the currents must give the step that code 32 reads, or the model's DAC is
+    # wrong
     worst = 0.0
     for group in GROUPS:
-        for code in (32, 63):
-            built = net[group, "b", 0] + sum(net[group, "b", 1 << bit] - net[group, "b", 0]
-                                             for bit in range(6) if code >> bit & 1)
-            worst = max(worst, abs(built - net[group, "b", code]))
+        load = full_scale[group] / (net[group, "b", 63] - net[group, "b", 0])
+        built = net[group, "b", 0] + parameters[f"step_{group}_5"] / load
+        worst = max(worst, abs(built - net[group, "b", 32]))
     lsb = {group: abs(full_scale[group]) / 63 for group in GROUPS}
     figures["lsb_net_mv"] = sum(lsb.values()) / len(lsb)
     print(f"fit: DAC LSB at the networks {min(lsb.values()):.4f} to {max(lsb.values()):.4f} mV, "

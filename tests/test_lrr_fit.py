@@ -19,7 +19,7 @@ LOADS = {"ia": (0.96, 1.0), "ib": (0.97, 1.0), "ic": (1.0, 0.96),
 
 
 def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3, -0.2e-3),
-               half_mv=-0.4, group_steps=None):
+               half_mv=-0.4, group_steps=None, bit_currents=None):
     """Figures that the three decks would print for a known plant. Each group's value with the LO
     running is its open-circuit value times the mean of its load factors in states B and C."""
     top = {}
@@ -33,6 +33,9 @@ def block_runs(axis_i=40.0, axis_q=130.0, lag=20.0, step_mv=0.8, offsets=(0.1e-3
         for code in (0, 63):
             top[f"net {group} c{code}"] = load_c * scale * (base + step * code)
         top[f"net {group} den32"] = load_b * scale * (base + step * 32 + half_mv)
+    for channel in "iq":
+        for bit in range(6):
+            top[f"ibit {channel} {bit}"] = 0.1 * 2 ** bit * (bit_currents or {}).get((channel, bit), 1.0)
     top.update(path_i_re=100.0, path_i_im=-100.0, path_q_re=100.0, path_q_im=-100.0,
                source_i=1000.0, source_q=500.0, bb_gain_i=0.9, bb_gain_q=0.8,
                detector_level=0.75)
@@ -86,7 +89,7 @@ def test_frozen_state_alone_is_not_used():
     # State B alone would read group ia's steps 2 % low; the fit takes the mean of B and C
     top, detector, comparator = block_runs()
     parameters, _ = lrr.fit(top, detector, comparator)
-    frozen = top["net ia b1"] - top["net ia b0"]
+    frozen = (top["net ia b63"] - top["net ia b0"]) / 63
     print(f"state B alone {frozen:.4f} mV, fitted {parameters['step_ia_0']:.4f} mV")
     assert frozen == pytest.approx(0.8 * 0.96 / 0.98)
     assert parameters["step_ia_0"] == pytest.approx(0.8)
@@ -105,6 +108,21 @@ def test_group_step_difference(group, factor, fails):
         lrr.fit(*runs)
 
 
+def test_bit_steps_follow_their_currents():
+    # Bit 2 of the I DAC 10 % strong and bit 0 of the Q DAC 10 % weak: the full-scale step holds
+    # and each bit takes its current's share of it
+    currents = {("i", 2): 1.1, ("q", 0): 0.9}
+    top, detector, comparator = block_runs(bit_currents=currents)
+    for group in lrr.GROUPS:
+        total = 63.4 if group.startswith("i") else 62.9
+        top[f"net {group} b32"] = top[f"net {group} b0"] + (top[f"net {group} b63"] - top[f"net {group} b0"]) * 32 / total
+    parameters, _ = lrr.fit(top, detector, comparator)
+    print(f"I steps {[round(parameters[f'step_ib_{bit}'], 4) for bit in range(6)]} mV")
+    assert sum(parameters[f"step_ib_{bit}"] for bit in range(6)) == pytest.approx(0.8 * 63)
+    assert parameters["step_ib_2"] / parameters["step_ib_1"] == pytest.approx(2 * 1.1)
+    assert parameters["step_qa_0"] / parameters["step_qa_1"] == pytest.approx(0.9 / 2)
+
+
 def test_axes_in_every_quadrant():
     # Unequal axes in both sets, one past 180 deg, so a swapped sine or cosine shows
     for axis_i, axis_q in ((-70.0, 95.0), (170.0, 300.0)):
@@ -116,8 +134,12 @@ def test_axes_in_every_quadrant():
 
 def test_missing_figure_fails():
     top, detector, comparator = block_runs()
-    del top["net qa b16"]
-    with pytest.raises(lrr.Failure, match="net qa b16"):
+    del top["net qa b32"]
+    with pytest.raises(lrr.Failure, match="net qa b32"):
+        lrr.fit(top, detector, comparator)
+    top, detector, comparator = block_runs()
+    del top["ibit q 4"]
+    with pytest.raises(lrr.Failure, match="ibit q 4"):
         lrr.fit(top, detector, comparator)
     top, detector, comparator = block_runs()
     with pytest.raises(lrr.Failure, match="comparator_offset_mv"):
