@@ -100,9 +100,12 @@ Transmit
 
 Trim
    A rising edge of ``trim`` while ``en`` is high starts a trim. The logic lowers ``done``, enables
-   the detector (``den``) and runs a successive-approximation search on each code, the I code first
-   and then the Q code, twice over. You must hold the basebands at their common mode while the trim
-   runs, and the DAC codes change at the outputs as the search tries them. Each decision holds the
+   the detector (``den``), sets both codes to 32 and runs a successive-approximation search on
+   each code, the I code first and then the Q code, three times over. You must hold the basebands
+   at their common mode while the trim runs, and the DAC codes change at the outputs as the search
+   tries them. While ``den`` is high, a half-unit cell in each DAC lowers its output by half an LSB,
+   so each trial is judged half an LSB below its code and the search ends within half an LSB of the
+   null rather than up to one LSB below it. Each decision holds the
    detector output with the LO pair direct and then swapped, and compares the two samples in both
    input orders. The swap cancels the detector's offset, and the two orders tell a real difference
    from the comparator's offset. ``done`` rises when the
@@ -132,8 +135,8 @@ Trim timing
 
 ``en``, ``trim`` and ``load`` pass two synchronising registers, so the logic acts on them 2 to 3
 periods of ``clk`` after their rising edge. ``code_i_in`` and ``code_q_in`` must be stable from the
-rising edge of ``load`` until 4 periods (100 ns) after it. One trim makes 24 decisions (6 bits, two
-codes, two passes), and ``done`` rises 42.5 us after ``trim``. Each decision runs as follows, in
+rising edge of ``load`` until 4 periods (100 ns) after it. One trim makes 36 decisions (6 bits, two
+codes, three passes), and ``done`` rises 63.4 us after ``trim``. Each decision runs as follows, in
 periods of the 40 MHz ``clk`` counted from the edge that puts out the trial code:
 
 .. list-table::

@@ -173,3 +173,44 @@ below.
      - Crossing rows in a configuration of their own.
      - ``make crossed``; a failing crossing becomes a row of ``signoff/choir_crossed.toml`` or is
        listed in ``signoff/pending``.
+
+After the model and the trim logic ran, the signal path and the trim were reviewed again against
+the recorded runs, and a last reading of the revised plan hunted faults between its parts by
+reading and arithmetic. The findings DR20 to DR33 changed the plan as below. DR20 to DR23 concern
+harmonic rejection across the band and are not built yet; each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - Group b carries seven driver units behind 1.4 pF and groups a and c five behind 1.0 pF, so
+       at 1.78 GHz the group responses differ (0.422 at -63.5 deg against 0.388 at -66.0 deg at tt)
+       and the second stage cancels a per-group third harmonic by about 26 dB, not 48. HRR3 sits
+       at 53.5 to 54.3 dB at every corner.
+     - Stretch row
+     - Equal capacitance on the three group nodes of a channel at every corner.
+     - Not built yet (``signoff/pending``, review_dr20).
+   * - DR21
+     - The cascode gate line shared by every unit might modulate every group alike.
+     - None found
+     - None. A paired ``rf_path`` run with 25 pF more on vcas moved HRR3 by 0.4 dB and HRR5 by
+       0.2 dB, so vcas stays.
+     - The paired ``rf_path`` run (design notes).
+   * - DR22
+     - The drawn array's gate buses couple I into Q: the image reads -42 dBc with the extracted
+       array against -85 dBc with the schematic array (``rf_path`` at tt).
+     - Image, HRR3
+     - Every bus shielded by vss, and each group's p and n buses with the same neighbours.
+     - Not built yet (``signoff/pending``, review_dr22).
+   * - DR23
+     - HRR at 432 and 864 MHz is read only at the carrier tolerance of ``band``, which moves the
+       products by up to 4 dB.
+     - Main promise
+     - HRR3 and HRR5 at the band edges at the tolerance of ``tx``, as rows at every corner.
+     - Not built yet (``signoff/pending``, review_dr23).
