@@ -429,6 +429,64 @@ Swapped compare lost to charge sharing
    with its full channel charge. A swap held back until the precharge has ended may let a larger
    pair work; it has not been tried.
 
+Trim DAC step at the networks
+   The first DAC copied the nb diode (4 um / 1 um) into a 1 um / 1 um NMOS whose drain sat at vdd
+   less the PMOS diode's Vsg. Its share of the reference was 0.81 at tt, 0.71 at slow_cold and
+   0.91 at fast_hot, mostly from the narrow-width effect and partly from its drain voltage, so the
+   LSB current read 0.128, 0.103 and 0.153 uA (``mm_trimdac``, schematic), and the LSB at the
+   networks 0.86, 0.68 and 1.01 mV against the plan's 1.05 to 1.3 mV. The transresistance from node 1
+   to the networks, by contrast, holds at 6.6 to 6.7 mV per uA at all three corners.
+
+   The copy is now an exact twin of the nb diode (XM1, 4 um / 1 um, 10 uA) under a cascode (XM95)
+   whose gate is two diodes above ground: a copy of the nb diode at a quarter of its current and a
+   copy of the cascode. They are fed by a leg of their own from nb (XM96 to XM98), so the bias needs
+   no start-up. XM1's drain then sits within 30 mV of nb at every corner and its current stays
+   within 1 % of 10 uA. The PMOS diode has 111 unit widths, so a unit carries about 90 nA. The
+   half-unit cell was 1 um / 16 um, half a unit's current, but a unit on one side moves the
+   difference by only half of a step that moves the unit across, so it gave 0.25 LSB; it is now a
+   unit (1 um / 8 um).
+
+   ``mm_trimdac`` now runs the DAC into the biquad, the channel's three follower pairs and the I
+   networks, and reads each group at codes 0 and 63 in LO states B and C, whose mean loads every
+   group as the running LO does. Nominal figures (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - LSB current, uA
+        - LSB at the networks, mV
+        - Range at the networks, mV
+        - Half cell, LSB
+      * - tt
+        - 0.179
+        - 1.201
+        - +-37.8
+        - 0.500
+      * - slow_cold
+        - 0.176
+        - 1.172
+        - +-36.9
+        - 0.500
+      * - fast_hot
+        - 0.181
+        - 1.202
+        - +-37.9
+        - 0.487
+
+   MC_SENTENCE
+
+   The DAC current stays within 1.5 % over the five crossings as well, but the transresistance
+   follows the rppd corner through the degeneration of Gm2, and the LSB at the networks reads
+   1.035 mV at slow_bcs and 1.381 mV at fast_wcs (``signoff sim runs/crossed.toml mm_trimdac``,
+   schematic). Both crossings miss the 1.05 to 1.3 mV window, whose 1.24:1 span is narrower than the
+   rppd's 1.3:1. A unit that follows 1/R of an rppd needs a stable voltage across that resistor, and
+   the cell's only reference, the nb diode's Vgs, moves from 0.29 to 0.41 V over the corners.
+
+   The cascode and its bias cost headroom: the least Vds - Vdsat of the whole IP is now in the DAC,
+   83 mV at slow_cold (XM95) and 65 mV at fast_hot (XM100, a diode), against 98 and 87 mV before
+   (``op``, schematic). STANDBY_SENTENCE
+
 Power-down
 ----------
 

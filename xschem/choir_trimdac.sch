@@ -17,26 +17,63 @@ C {opin.sym} -600 -220 0 0 {name=p10 lab=outn}
 C {ipin.sym} -600 -200 0 0 {name=p11 lab=nb}
 C {ipin.sym} -600 -180 0 0 {name=p12 lab=half}
 T {unit bias} -60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l12 lab=pg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 230 0 1 {name=l12 lab=nd}
 C {lab_pin.sym} -20 260 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 20 290 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l15 lab=vss}
-T {2.5 uA, a quarter of the nb unit} -40 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=M2 l=8u w=38u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA, an exact copy of an nb diode. A 1 um wide copy lost 9 to 29 % of its share to the narrow-width effect, differently at each corner.} -40 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 0 {name=M95 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 50 0 1 {name=l418 lab=pg}
+C {lab_pin.sym} -20 80 0 0 {name=l419 lab=vcn}
+C {lab_pin.sym} 20 110 0 1 {name=l420 lab=nd}
+C {lab_pin.sym} 20 80 0 1 {name=l421 lab=vss}
+T {cascode, holds M1's drain near nb; wide for a low Vdsat, since pg leaves it about 0.2 V at slow_cold} -40 125 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=M2 l=8u w=111u ng=111 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 1 {name=l16 lab=vdd}
 C {lab_pin.sym} 140 260 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 180 290 0 1 {name=l18 lab=pg}
 C {lab_pin.sym} 180 260 0 1 {name=l19 lab=vdd}
-T {38 unit widths, so a unit carries 66 nA} 120 305 0 0 0.2 0.2 {}
-T {The unit scales with Gm2, so the LSB at the output stays I / Gm2 = 1.1 mV. It comes from a 1/38 PMOS mirror of a 2.5 uA leg, because an nb-gated NMOS unit would need a width far below 1 um.} 340 150 0 0 0.2 0.2 {}
+T {111 unit widths, so a unit carries 90 nA} 120 305 0 0 0.2 0.2 {}
+T {The unit is a fixed share of the nb current, and the transresistance from node 1 to the networks holds within 1 % over tt, slow_cold and fast_hot, so the LSB at the networks follows the unit there. It follows the rppd corner, so the crossings of res and process move it by 1.3:1.} 1400 150 0 0 0.2 0.2 {}
+T {cascode bias} 440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 260 0 0 {name=M96 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 230 0 1 {name=l422 lab=pb}
+C {lab_pin.sym} 460 260 0 0 {name=l423 lab=nb}
+C {lab_pin.sym} 500 290 0 1 {name=l424 lab=vss}
+C {lab_pin.sym} 500 260 0 1 {name=l425 lab=vss}
+T {about 2.5 uA from nb, long for a small current at the nb diode's width} 460 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M97 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 230 0 1 {name=l426 lab=vdd}
+C {lab_pin.sym} 620 260 0 0 {name=l427 lab=pb}
+C {lab_pin.sym} 660 290 0 1 {name=l428 lab=pb}
+C {lab_pin.sym} 660 260 0 1 {name=l429 lab=vdd}
+T {own diode, so the bias leg needs no start-up} 620 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 260 0 0 {name=M98 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 230 0 1 {name=l430 lab=vdd}
+C {lab_pin.sym} 780 260 0 0 {name=l431 lab=pb}
+C {lab_pin.sym} 820 290 0 1 {name=l432 lab=vcn}
+C {lab_pin.sym} 820 260 0 1 {name=l433 lab=vdd}
+T {feeds the stack} 780 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 140 0 0 {name=M99 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 110 0 1 {name=l434 lab=vcn}
+C {lab_pin.sym} 940 140 0 0 {name=l435 lab=vcn}
+C {lab_pin.sym} 980 170 0 1 {name=l436 lab=vmid}
+C {lab_pin.sym} 980 140 0 1 {name=l437 lab=vss}
+T {M95's Vgs at about 1.3 times its density, which keeps its own Vds - Vdsat above 80 mV at fast_hot} 940 185 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 300 0 0 {name=M100 l=8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 270 0 1 {name=l438 lab=vmid}
+C {lab_pin.sym} 940 300 0 0 {name=l439 lab=vmid}
+C {lab_pin.sym} 980 330 0 1 {name=l440 lab=vss}
+C {lab_pin.sym} 980 300 0 1 {name=l441 lab=vss}
+T {M96 at 1.5 times its width, so vmid and M1's drain sit up to 30 mV under nb, which M95 needs at slow_cold} 940 345 0 0 0.2 0.2 {}
 T {bit 0, one instance of m = 1} -60 410 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l21 lab=pg}
 C {lab_pin.sym} 20 550 0 1 {name=l22 lab=d0}
 C {lab_pin.sym} 20 520 0 1 {name=l23 lab=vdd}
-T {66 nA unit, 1 um wide so that width errors stay small} -40 565 0 0 0.2 0.2 {}
+T {90 nA unit, 1 um wide so that width errors stay small} -40 565 0 0 0.2 0.2 {}
 T {bit 1, one instance of m = 2} -60 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M4 l=8u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l24 lab=vdd}
@@ -198,12 +235,12 @@ C {lab_pin.sym} 1740 3200 0 0 {name=l369 lab=c5}
 C {lab_pin.sym} 1780 3230 0 1 {name=l370 lab=vss}
 C {lab_pin.sym} 1780 3200 0 1 {name=l371 lab=vss}
 T {half-unit cell} 2000 2570 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2680 0 0 {name=M91 l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2680 0 0 {name=M91 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 2650 0 1 {name=l398 lab=vdd}
 C {lab_pin.sym} 2040 2680 0 0 {name=l399 lab=pg}
 C {lab_pin.sym} 2080 2710 0 1 {name=l400 lab=dh}
 C {lab_pin.sym} 2080 2680 0 1 {name=l401 lab=vdd}
-T {twice the unit's length for half its current} 2020 2725 0 0 0.2 0.2 {}
+T {a unit: one unit on outn alone moves the difference by half an LSB} 2020 2725 0 0 0.2 0.2 {}
 T {While half is high the cell pulls outn half an LSB up, so each trial is judged half an LSB below its code. Otherwise its switch is open and it carries nothing.} 2000 2830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2060 2940 0 0 {name=M92 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 2910 0 1 {name=l402 lab=dh}
@@ -220,7 +257,6 @@ C {lab_pin.sym} 2240 3170 0 1 {name=l410 lab=halfb}
 C {lab_pin.sym} 2200 3200 0 0 {name=l411 lab=half}
 C {lab_pin.sym} 2240 3230 0 1 {name=l412 lab=vss}
 C {lab_pin.sym} 2240 3200 0 1 {name=l413 lab=vss}
-T {estimated wire loads} -60 3350 0 0 0.2 0.2 {}
 T {estimated wire loads} -60 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 3460 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 3430 0 0 {name=l372 lab=pg}
@@ -267,3 +303,15 @@ C {lab_pin.sym} 2080 3490 0 0 {name=l415 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2240 3460 0 0 {name=C15 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2240 3430 0 0 {name=l416 lab=halfb}
 C {lab_pin.sym} 2240 3490 0 0 {name=l417 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 3460 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2400 3430 0 0 {name=l442 lab=nd}
+C {lab_pin.sym} 2400 3490 0 0 {name=l443 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2560 3460 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2560 3430 0 0 {name=l444 lab=vcn}
+C {lab_pin.sym} 2560 3490 0 0 {name=l445 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2720 3460 0 0 {name=C18 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2720 3430 0 0 {name=l446 lab=pb}
+C {lab_pin.sym} 2720 3490 0 0 {name=l447 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2880 3460 0 0 {name=C19 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2880 3430 0 0 {name=l448 lab=vmid}
+C {lab_pin.sym} 2880 3490 0 0 {name=l449 lab=vss}
