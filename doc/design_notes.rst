@@ -431,20 +431,21 @@ Swapped compare lost to charge sharing
 
 Trim DAC step at the networks
    The first DAC copied the nb diode (4 um / 1 um) into a 1 um / 1 um NMOS whose drain sat at vdd
-   less the PMOS diode's Vsg. Its share of the reference was 0.81 at tt, 0.71 at slow_cold and
-   0.91 at fast_hot, mostly from the narrow-width effect and partly from its drain voltage, so the
-   LSB current read 0.128, 0.103 and 0.153 uA (``mm_trimdac``, schematic), and the LSB at the
+   less the PMOS diode's Vsg. At its own drain voltage its share of the reference was 0.97 at tt,
+   0.78 at slow_cold and 1.16 at fast_hot. The narrow-width effect alone gives 0.81, 0.71 and 0.91
+   at the nb diode's Vds, and the drain, at 0.59 to 0.98 V against nb's 0.29 to 0.41 V, adds the
+   rest through the output conductance. The LSB current read 0.128, 0.103 and 0.153 uA (``mm_trimdac``, schematic), and the LSB at the
    networks 0.86, 0.68 and 1.01 mV against the plan's 1.05 to 1.3 mV. The transresistance from node 1
    to the networks, by contrast, holds at 6.6 to 6.7 mV per uA at all three corners.
 
    The copy is now an exact twin of the nb diode (XM1, 4 um / 1 um, 10 uA) under a cascode (XM95)
-   whose gate is two diodes above ground: a copy of the nb diode at a quarter of its current and a
-   copy of the cascode. They are fed by a leg of their own from nb (XM96 to XM98), so the bias needs
-   no start-up. XM1's drain then sits within 30 mV of nb at every corner and its current stays
-   within 1 % of 10 uA. The PMOS diode has 111 unit widths, so a unit carries about 90 nA. The
-   half-unit cell was 1 um / 16 um, half a unit's current, but a unit on one side moves the
-   difference by only half of a step that moves the unit across, so it gave 0.25 LSB; it is now a
-   unit (1 um / 8 um).
+   whose gate is two NMOS diodes above ground: a long one (XM100) near the nb diode's Vgs and one
+   (XM99) near the cascode's Vgs. They carry 2.2 to 2.9 uA from a leg of their own on nb (XM96 to
+   XM98), so the bias needs no start-up. XM1's drain then sits 0 to 31 mV under nb and its current
+   within 1.7 % of 10 uA at the three corners (``op``, schematic). The PMOS diode has 111 unit widths, so a unit carries about 90 nA. A code
+   step moves a unit from outn to outp, which changes the difference by two units' currents, while
+   the half-unit cell adds to outn alone. At half a unit's current (1 um / 16 um) it gave 0.25 LSB,
+   so it is now a unit (1 um / 8 um).
 
    ``mm_trimdac`` now runs the DAC into the biquad, the channel's three follower pairs and the I
    networks, and reads each group at codes 0 and 63 in LO states B and C, whose mean loads every
@@ -474,7 +475,10 @@ Trim DAC step at the networks
         - +-37.9
         - 0.487
 
-   MC_SENTENCE
+   Over 20 mismatch seeds at each corner the LSB at the networks reads 1.110 to 1.259 mV at tt,
+   1.073 to 1.236 mV at slow_cold and 1.122 to 1.249 mV at fast_hot, the range at least +-33.8 mV,
+   the half cell 0.478 to 0.511 LSB and the least step 0.679 LSB (slow_cold seed 11). Sigma is
+   2.7 to 3.5 % of the LSB.
 
    The DAC current stays within 1.5 % over the five crossings as well, but the transresistance
    follows the rppd corner through the degeneration of Gm2, and the LSB at the networks reads
@@ -485,7 +489,16 @@ Trim DAC step at the networks
 
    The cascode and its bias cost headroom: the least Vds - Vdsat of the whole IP is now in the DAC,
    83 mV at slow_cold (XM95) and 65 mV at fast_hot (XM100, a diode), against 98 and 87 mV before
-   (``op``, schematic). STANDBY_SENTENCE
+   (``op``, schematic). Start-up at slow_cold reads 1,145 ns against 1,136 ns before (``startup``,
+   schematic), and the untrimmed baseband offset at the networks stays at most 22.4 mV over five
+   seeds at slow_cold (``mm_offset``, schematic). The wider copy also leaks more with ``en`` low: ``standby``
+   reads 1.994 uA at fast_hot against 1.91 uA before (schematic), 42 nA more a DAC. In a run of one
+   DAC with nb at 0 V at fast_hot, XM1 passes 24 nA through the cascode (the 1 um copy passed
+   12 nA), and the bias leg 29 nA (XM96 and its mirror XM98), while the units carry 15 nA
+   mirrored from XM2. A weak pull-up on pb gated by nb cut the DAC from 84 to 76 nA, short of the
+   43 nA of the first DAC, so it was not kept. Since XM1's leak follows its width, the DAC needs a
+   power-down switch of its own, driven from an nb sense as in the followers, to return to the
+   earlier standby current. This has not been done.
 
 Power-down
 ----------
