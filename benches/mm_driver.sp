@@ -23,6 +23,7 @@ vgqb_n qb_n 0 0
 vgqc_p qc_p 0 0
 vgqc_n qc_n 0 0
 
+.option noopiter
 .control
 * Read the replica's gate voltage with the gates at 0 V, then bias every gate there
 op

@@ -25,6 +25,7 @@ xfc vdd 0 outp outn fc_p fc_n nb choir_follower
 xi vdd ip in nb high low ia_p ia_n ib_p ib_n ic_p ic_n channel
 xq vdd qp qn nb high low qa_p qa_n qb_p qb_n qc_p qc_n channel
 
+.option noopiter
 .control
 op
 let offset_i_mv = 1000 * (v(ib_p) - v(ib_n))

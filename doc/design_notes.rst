@@ -740,6 +740,16 @@ LRR run time
    0.003 dB, and code 32 agrees with the MSB's share within 0.1 uV (``lrr``, model fitted to
    schematic block runs); ``lrr_top`` takes 28 to 33 s in place of 37 to 47 s.
 
+DAC bench with the networks attached
+   With the followers and the I networks in the same deck as its 64 codes, ``mm_trimdac`` took 35 s
+   a run, 60 runs a CI. The codes now run into the biquad alone, and a second deck of the chain
+   reads the networks at codes 0, 63 and 32; that deck draws its own mismatch sample. Each
+   operating point of either deck also failed its first Newton run, and ``.option noopiter`` takes
+   the first deck from 23.4 to 13.0 s with every figure the same to ten digits (tt, no mismatch).
+   The bench now takes 21 s (``mm_trimdac``, schematic). The same option took ``mm_driver`` from 4.3
+   to 1.1 s and ``mm_offset`` from 1.4 to 1.0 s with the same figures; it made ``mm_network``
+   slower and is not used there.
+
 Model
 -----
 
