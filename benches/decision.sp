@@ -2,8 +2,14 @@ choir_detector and choir_comparator: one trim decision for each sign of a leak o
 
 .param flo = 600e6
 .param tlo = {1/flo}
-.param leak = 1m
 .param tcase = 550n
+
+* One LSB's step at rfp - rfn: 1.05 to 1.3 mV at the networks through the path's 0.545 V/V, so
+* 0.57 to 0.71 mV peak; the smaller end is taken
+.param leak = 0.57m
+
+* The code's leak arrives 65 to 69 deg after the lo0 fundamental at 600 MHz (lrr fit, det_path)
+.param lag = 67
 
 * Axis of the leak, 0 for I and 1 for Q; each axis is a run of its own
 .param axis = 0
@@ -36,10 +42,10 @@ r225 s225 lo225 50
 r270 s270 lo270 50
 r315 s315 lo315 50
 
-* Leak of 1 mV peak differential, in degrees of delay after the fundamental of lo0: on the I axis
-* (22.5) and against it (202.5), or on the Q axis (112.5) and against it (292.5). The second case
-* starts from the first one's held state of the opposite sign.
-vph ph 0 pwl(0 {22.5+90*axis} {tcase} {22.5+90*axis} {tcase+1n} {202.5+90*axis}) td={tshift}
+* Leak in degrees of delay after the fundamental of lo0, at the code's own phase: along an I code
+* (lag) and against it (lag + 180), or along a Q code (lag + 90) and against it (lag + 270). The
+* second case starts from the first one's held state of the opposite sign.
+vph ph 0 pwl(0 {lag+90*axis} {tcase} {lag+90*axis} {tcase+1n} {lag+180+90*axis}) td={tshift}
 bsp srcp 0 v = 0.86 + {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 bsn srcn 0 v = 0.86 - {leak/2} * cos({2*pi*flo}*time - pi/2 - pi/180*v(ph))
 

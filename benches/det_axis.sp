@@ -3,9 +3,10 @@ choir_detector axis: an fLO tone stepped through 360 degrees at rfp/rfn
 .param flo = 600e6
 .param tlo = {1/flo}
 
-* A 10 mV peak differential tone keeps stage 2 within 10 % of linear. Each half step lasts five
+* A 10 mV tone compressed stage 2 to about 19 dB of gain against its settled 28.5 dB. At 2 mV peak
+* differential, three LSB steps at rfp - rfn, the stages stay linear. Each half step lasts five
 * time constants of the 20 ns low-pass, far shorter than the sequence of choir_trim, to keep the run short.
-.param amp = 10m
+.param amp = 2m
 .param tstep = 200n
 .param ta = 95n
 .param tb = 195n

@@ -14,15 +14,22 @@ rsn cm rfn 50
 cload rfp rfn 1p
 
 * LO held in one legal state (lo0 to lo135 high) through 50 ohm
-vhi hi 0 {vdd}
-r0 hi lo0 50
-r45 hi lo45 50
-r90 hi lo90 50
-r135 hi lo135 50
-r180 0 lo180 50
-r225 0 lo225 50
-r270 0 lo270 50
-r315 0 lo315 50
+vlo0 s0 0 dc {vdd} ac 0
+vlo45 s45 0 dc {vdd} ac 0
+vlo90 s90 0 dc {vdd} ac 0
+vlo135 s135 0 dc {vdd} ac 0
+vlo180 s180 0 dc 0 ac 0
+vlo225 s225 0 dc 0 ac 0
+vlo270 s270 0 dc 0 ac 0
+vlo315 s315 0 dc 0 ac 0
+r0 s0 lo0 50
+r45 s45 lo45 50
+r90 s90 lo90 50
+r135 s135 lo135 50
+r180 s180 lo180 50
+r225 s225 lo225 50
+r270 s270 lo270 50
+r315 s315 lo315 50
 
 * trim mode, I set direct, both holds tracking
 vden den 0 {vdd}
@@ -78,6 +85,55 @@ alter iref dc=0
 op
 let idd_off_ua = -i(vdd) * 1e6
 print idd_off_ua
+
+* Load of each LO pin with den low, as in transmit: capacitance at 100 MHz with every pin
+* driven, averaged over the pins at 0, vdd/2 and vdd with Simpson's weights
+let supply = v(vdd)
+set pin_top = $&supply
+setplot const
+let pin_load = vector(8) * 0
+let weight = vector(3)
+let weight[0] = 1/6
+let weight[1] = 4/6
+let weight[2] = 1/6
+let level = vector(3)
+let level[0] = 0
+let level[1] = $pin_top / 2
+let level[2] = $pin_top
+alter @vlo0[acmag] = 1
+alter @vlo45[acmag] = 1
+alter @vlo90[acmag] = 1
+alter @vlo135[acmag] = 1
+alter @vlo180[acmag] = 1
+alter @vlo225[acmag] = 1
+alter @vlo270[acmag] = 1
+alter @vlo315[acmag] = 1
+let state = 0
+while state < 3
+  let pin_dc = level[state]
+  foreach phase 0 45 90 135 180 225 270 315
+    alter vlo$phase dc = $&pin_dc
+  end
+  ac lin 1 100e6 100e6
+  let k = 0
+  foreach phase 0 45 90 135 180 225 270 315
+    let pin_current = (v(s$phase) - v(lo$phase)) / 50
+    let pin_c = imag(pin_current / v(lo$phase)) / (2 * pi * 100e6)
+    let pin_load[k] = pin_load[k] + const.weight[state] * pin_c
+    let k = k + 1
+  end
+  setplot const
+  let state = state + 1
+end
+let k = 0
+foreach phase 0 45 90 135 180 225 270 315
+  let value = 1e15 * pin_load[k]
+  echo lo$phase load $&value fF
+  let k = k + 1
+end
+let lo_load_mean_ff = 1e15 * mean(pin_load)
+let lo_load_spread_pct = 100 * (vecmax(pin_load) - vecmin(pin_load)) / mean(pin_load)
+print lo_load_mean_ff lo_load_spread_pct
 rusage time
 .endc
 .end

@@ -17,6 +17,9 @@ vswap cswap 0 0
 xcmp vdd 0 inp inn clk cswap out choir_comparator
 cout out 0 5f
 
+* test current into the pair's gate behind the direct input switch
+iprobe 0 xcmp.ip dc 0 ac 0
+
 .control
 op
 let half = v(vdd) / 2
@@ -46,11 +49,21 @@ while step < 11
   let step = step + 1
 end
 
+* Resistance of the direct input switch at the level, clock low
+alter vinp dc = $detlevel
+alter vinn dc = $detlevel
+alter @iprobe[acmag] = 1u
+ac lin 1 1e6 1e6
+let switch_kohm = abs(v(xcmp.ip) - v(inp)) / 1e-6 / 1000
+set switch_value = $&switch_kohm
+setplot const
+let input_switch_kohm = $switch_value
+
 * A result at the edge of the window is no measure, so it prints no offset
 let comparator_offset_mv = 1000 * (low + high) / 2
 let resolution_mv = 1000 * (high - low)
 let input_cm_v = $detlevel
-print resolution_mv input_cm_v
+print resolution_mv input_cm_v input_switch_kohm
 if abs(comparator_offset_mv) < 99
   print comparator_offset_mv
 else

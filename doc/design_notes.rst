@@ -429,6 +429,51 @@ Swapped compare lost to charge sharing
    with its full channel charge. A swap held back until the precharge has ended may let a larger
    pair work; it has not been tried.
 
+Comparator input switches at the lowest level
+   With its inputs at the detector's own level the comparator read 21.6 mV at 3 sigma at
+   slow_cold, and the seeds that read worst were those whose level fell near 0.58 V. There the
+   input switches (1 um NMOS, 2 um PMOS) have 1.08 V less the level on the NMOS gate and the level
+   itself on the PMOS gate, both near the threshold, and ``mm_comparator`` read 34 kohm on the
+   direct switch at 0.594 V (seed 1). The pair's gates are kicked when the clock pulls the tail node
+   down, and they settle back through the two switches, whose resistance near the threshold differs
+   by tens of percent seed to seed. The switches are now 4 um NMOS and 16 um PMOS. They read 0.7 to
+   6.7 kohm over the 20 seeds at slow_cold, and the offset is 3.2 mV at 3 sigma there (sigma
+   1.1 mV, levels 0.579 to 0.727 V); with 8 um PMOS it was 4.6 mV, set by the two lowest levels
+   (``mm_comparator``, 20 seeds, schematic). ``mm_comparator`` prints the direct switch's
+   resistance at the level (``input_switch_kohm``). A tail biased from a diode and a 100 kohm
+   resistor on the clock, which keeps the pair's current independent of the level, was tried
+   first: it kept the tail node at the pair's Vgs after the decision, so oa stopped near 0.55 V and
+   the output stage never registered the decision within 28 ns at slow_cold.
+
+Detector axis one LO phase later
+   The code's leak reaches rfp/rfn 66.8 deg after the lo0 fundamental at tt (path lag of the lrr
+   fit), while the detector's I axis sat at 40.0 deg and its Q axis at 130.1 deg, 29.4 and 24.3 deg
+   off the directions in which the codes move the leak. The first capacitor pair of every set now
+   samples on the same LO phase as the second (I direct on lo315, swapped on lo135; Q direct on lo45,
+   swapped on lo225), which turns each axis by about 20 deg and raises the set's conversion by
+   0.7 dB, since both pairs sample the same instant. ``lrr_det`` then reads the I axis at 60.1,
+   65.6 and 56.1 deg at tt, slow_cold and fast_hot, against path lags of 66.8, 69.1 and 65.0 deg
+   (``det_path``), and the Q axis 90 deg later within 0.1 deg (schematic). Halving the gate
+   drivers' inverters turned the axis only 0.7 deg further and was not kept.
+
+   The odd LO pins now drive four NAND inputs each and the even pins none. Each even pin carries a
+   dummy of four NAND inputs, NMOS and PMOS with their drains on the rails as the disabled NANDs'
+   drains are, so nothing leaks through them. ``det_gain`` prints each pin's load with den low,
+   the capacitance at 100 MHz averaged over the pin at 0, vdd/2 and vdd: 11.80 fF on the even pins
+   and 11.67 fF on the odd ones at tt, a spread of 1.0 % (schematic).
+
+Axis bench compressed
+   ``det_axis`` drove a 10 mV peak tone, which compressed the detector's second stage to about
+   19 dB of gain against the settled 28.5 dB. It now drives 2 mV, about three LSB steps at
+   rfp - rfn, with its run time unchanged.
+
+Decision at the code's own phase
+   ``decision`` put a 1 mV leak at 22.5 and 112.5 deg, where the circuit's leak arrives 65 to
+   69 deg after the lo0 fundamental. It now puts 0.57 mV, the smaller end of one LSB's step at
+   rfp - rfn (1.05 to 1.3 mV at the networks through the path's 0.545 V/V), at 67 deg and 247 deg
+   for I and 157 and 337 deg for Q. At tt every decision is right with 6.6 to 7.2 mV held at
+   A - B (``decision``, schematic).
+
 Power-down
 ----------
 

@@ -13,6 +13,8 @@ C {ipin.sym} -600 -300 0 0 {name=p6 lab=cswap}
 C {opin.sym} -600 -280 0 0 {name=p7 lab=out}
 T {CW capacitors are estimated wire loads of the local nets} -600 -520 0 0 0.2 0.2 {}
 T {input order swap} -60 30 0 0 0.2 0.2 {}
+T {The held samples sit as low as 0.58 V at slow_cold, where 1u/2u gates had up to 34 kohm and the pair's} -60 50 0 0 0.2 0.2 {}
+T {kick at the clock edge settled back through them unequally. At 4u/16u they keep under 7 kohm there.} -60 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 140 0 0 {name=MN_CSWAP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=cswap_b}
 C {lab_pin.sym} -20 140 0 0 {name=l2 lab=cswap}
@@ -23,42 +25,42 @@ C {lab_pin.sym} 280 110 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 240 140 0 0 {name=l6 lab=cswap}
 C {lab_pin.sym} 280 170 0 1 {name=l7 lab=cswap_b}
 C {lab_pin.sym} 280 140 0 1 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 140 0 0 {name=MTN_DP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 140 0 0 {name=MTN_DP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 110 0 1 {name=l9 lab=ip}
 C {lab_pin.sym} 500 140 0 0 {name=l10 lab=cswap_b}
 C {lab_pin.sym} 540 170 0 1 {name=l11 lab=inp}
 C {lab_pin.sym} 540 140 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 140 0 0 {name=MTP_DP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 140 0 0 {name=MTP_DP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 110 0 1 {name=l13 lab=inp}
 C {lab_pin.sym} 760 140 0 0 {name=l14 lab=cswap}
 C {lab_pin.sym} 800 170 0 1 {name=l15 lab=ip}
 C {lab_pin.sym} 800 140 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 140 0 0 {name=MTN_DN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 140 0 0 {name=MTN_DN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 110 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 1020 140 0 0 {name=l18 lab=cswap_b}
 C {lab_pin.sym} 1060 170 0 1 {name=l19 lab=inn}
 C {lab_pin.sym} 1060 140 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 140 0 0 {name=MTP_DN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 140 0 0 {name=MTP_DN l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 110 0 1 {name=l21 lab=inn}
 C {lab_pin.sym} 1280 140 0 0 {name=l22 lab=cswap}
 C {lab_pin.sym} 1320 170 0 1 {name=l23 lab=in}
 C {lab_pin.sym} 1320 140 0 1 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 140 0 0 {name=MTN_XP l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 140 0 0 {name=MTN_XP l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 110 0 1 {name=l25 lab=in}
 C {lab_pin.sym} 1540 140 0 0 {name=l26 lab=cswap}
 C {lab_pin.sym} 1580 170 0 1 {name=l27 lab=inp}
 C {lab_pin.sym} 1580 140 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 140 0 0 {name=MTP_XP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 140 0 0 {name=MTP_XP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 110 0 1 {name=l29 lab=inp}
 C {lab_pin.sym} 1800 140 0 0 {name=l30 lab=cswap_b}
 C {lab_pin.sym} 1840 170 0 1 {name=l31 lab=in}
 C {lab_pin.sym} 1840 140 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MTN_XN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MTN_XN l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l33 lab=ip}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=cswap}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=inn}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=MTP_XN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 400 0 0 {name=MTP_XN l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 370 0 1 {name=l37 lab=inn}
 C {lab_pin.sym} 240 400 0 0 {name=l38 lab=cswap_b}
 C {lab_pin.sym} 280 430 0 1 {name=l39 lab=ip}
