@@ -434,45 +434,82 @@ Comparator input switches at the lowest level
    slow_cold, and the seeds that read worst were those whose level fell near 0.58 V. There the
    input switches (1 um NMOS, 2 um PMOS) have 1.08 V less the level on the NMOS gate and the level
    itself on the PMOS gate, both near the threshold, and ``mm_comparator`` read 34 kohm on the
-   direct switch at 0.594 V (seed 1). The pair's gates are kicked when the clock pulls the tail node
-   down, and they settle back through the two switches, whose resistance near the threshold differs
-   by tens of percent seed to seed. The switches are now 4 um NMOS and 16 um PMOS. They read 0.7 to
-   6.7 kohm over the 20 seeds at slow_cold, and the offset is 3.2 mV at 3 sigma there (sigma
-   1.1 mV, levels 0.579 to 0.727 V); with 8 um PMOS it was 4.6 mV, set by the two lowest levels
-   (``mm_comparator``, 20 seeds, schematic). ``mm_comparator`` prints the direct switch's
-   resistance at the level (``input_switch_kohm``). A tail biased from a diode and a 100 kohm
-   resistor on the clock, which keeps the pair's current independent of the level, was tried
-   first: it kept the tail node at the pair's Vgs after the decision, so oa stopped near 0.55 V and
-   the output stage never registered the decision within 28 ns at slow_cold.
+   direct switch at 0.594 V (slow_cold, seed 1). The pair's gates are kicked when the clock pulls
+   the tail node down, and they settle back through the two switches, whose resistance near the
+   threshold differs by tens of percent from seed to seed. The switches are now 4 um NMOS and
+   16 um PMOS, and ``mm_comparator`` prints the direct switch's resistance at the level
+   (``input_switch_kohm``): at most 4.1 kohm at slow_cold. The offset reads 2.9, 2.5 and 2.9 mV at
+   3 sigma at tt, slow_cold and fast_hot, the worst seed's mean plus 3 sigma 3.2 mV (20 seeds a
+   corner, schematic). With 8 um PMOS it was 4.6 mV at slow_cold, set by the two lowest levels.
+
+   A tail biased from a diode and a 100 kohm resistor on the clock, which keeps the pair's current
+   independent of the level, was tried first. It held the tail node at the pair's Vgs after the
+   decision, so oa stopped near 0.55 V and the output stage did not register the decision within
+   28 ns at slow_cold.
 
 Detector axis one LO phase later
    The code's leak reaches rfp/rfn 66.8 deg after the lo0 fundamental at tt (path lag of the lrr
    fit), while the detector's I axis sat at 40.0 deg and its Q axis at 130.1 deg, 29.4 and 24.3 deg
    off the directions in which the codes move the leak. The first capacitor pair of every set now
-   samples on the same LO phase as the second (I direct on lo315, swapped on lo135; Q direct on lo45,
-   swapped on lo225), which turns each axis by about 20 deg and raises the set's conversion by
-   0.7 dB, since both pairs sample the same instant. ``lrr_det`` then reads the I axis at 60.1,
-   65.6 and 56.1 deg at tt, slow_cold and fast_hot, against path lags of 66.8, 69.1 and 65.0 deg
-   (``det_path``), and the Q axis 90 deg later within 0.1 deg (schematic). Halving the gate
-   drivers' inverters turned the axis only 0.7 deg further and was not kept.
+   samples on the same LO phase as the second (I direct on lo315, swapped on lo135; Q direct on
+   lo45, swapped on lo225), which turns each axis by about 20 deg and raises the set's conversion by
+   0.7 dB, since both pairs sample the same instant. With the shared switches of the next entry,
+   ``lrr_det`` reads the I axis at 62.3, 68.6 and 58.6 deg at tt, slow_cold and fast_hot, against
+   path lags of 66.8, 69.1 and 65.0 deg (``det_path``), and the Q axis 90.3 to 90.2 deg later
+   (schematic). Halving the gate drivers' inverters turned the axis only 0.7 deg further and was
+   not kept.
+
+   ``det_path`` reads the path lag at the band edges: 54.1 and 83.8 deg at tt, 55.6 and 86.9 deg at
+   slow_cold, 53.2 and 81.2 deg at fast_hot (432 and 864 MHz, schematic). The leak turns 30 deg
+   from 432 to 864 MHz and the axis about 14 deg (``make long`` before this change), so the axis
+   errors at 864 MHz are the largest.
 
    The odd LO pins now drive four NAND inputs each and the even pins none. Each even pin carries a
    dummy of four NAND inputs, NMOS and PMOS with their drains on the rails as the disabled NANDs'
    drains are, so nothing leaks through them. ``det_gain`` prints each pin's load with den low,
    the capacitance at 100 MHz averaged over the pin at 0, vdd/2 and vdd: 11.80 fF on the even pins
-   and 11.67 fF on the odd ones at tt, a spread of 1.0 % (schematic).
+   and 11.67 fF on the odd ones at tt, a spread of 1.0 % (1.1 % at slow_cold, 1.0 % at fast_hot,
+   schematic). Over 20 mismatch seeds the spread reaches 4.7 %, from the gate capacitance of the
+   inputs themselves.
 
-Axis bench compressed
-   ``det_axis`` drove a 10 mV peak tone, which compressed the detector's second stage to about
-   19 dB of gain against the settled 28.5 dB. It now drives 2 mV, about three LSB steps at
-   rfp - rfn, with its run time unchanged.
+Direct and swapped offsets
+   A - B carries half the difference between the mixer's offsets in the direct and swapped orders,
+   and the lrr fit read it up to 13 mV. With the tone of ``lrr_det`` set to zero, so that only the
+   offsets remain, it read 8.4 mV sigma at slow_cold on the I set (5 seeds, up to 13.2 mV). The
+   direct and swapped orders used separate switch pairs and gate drivers, so each order carried the
+   charge injection of its own switches: at 600 MHz a difference of 0.01 fC a cycle is already
+   1 mV at the detector output. Each role's switch pair is now shared by both orders: a NAND2 takes
+   the direct phase's NAND or the swapped one's and drives the switches, and the orders differ
+   only in which of its inputs moves. This halves the sampling switches to 16. A buffer of two
+   inverters after the NAND2, to give both orders the same gate edge as well, turned the axis
+   17 deg later at tt and 29 deg at slow_cold and was dropped. With the tone at zero the difference
+   at A - B now reads at most 2.9 mV at slow_cold, 2.0 mV at tt and 1.5 mV at fast_hot on either set
+   (5 seeds a corner, schematic); 20 seeds have not been run. The lrr fit, whose 10 mV tone also
+   carries any difference between the two orders' conversion into its offsets, read 0.6, 2.7 and
+   0.2 mV on the worse set at tt, slow_cold and fast_hot without mismatch.
+
+   The NAND2's PMOS are 1.5 um: at 2 um the detector drew 6.5 nA more with den low at fast_hot
+   than before (``det_gain``, idd_off_ua 0.3134 against 0.3069 uA); it now draws 0.2875 uA. The
+   detector's current in trim is unchanged (147.8 uA at tt), its gain reads 34.4, 36.9 and
+   31.6 dB at tt, slow_cold and fast_hot, and its input offset 3.1 mV at 3 sigma at the worst
+   corner (``det_gain``, 20 seeds a corner, schematic).
+
+Axis bench at a small tone
+   ``det_axis`` drove a 10 mV peak tone. It now drives 2 mV, about three LSB steps at rfp - rfn.
+   On the circuit with the sets moved but separate switch pairs, it read the axes at 57.7 and
+   57.1 deg at tt, 2.4 deg earlier than ``lrr_det``, with 20.5 dB of gain (``det_axis``,
+   schematic). The gap to the lrr fit's 28.3 dB is mostly that A - B is taken from lpp alone, half
+   the differential output, and not compression. The circuit as it now stands has 175 transistors
+   against 183 before, and ``det_axis`` has not been rerun on it.
 
 Decision at the code's own phase
    ``decision`` put a 1 mV leak at 22.5 and 112.5 deg, where the circuit's leak arrives 65 to
    69 deg after the lo0 fundamental. It now puts 0.57 mV, the smaller end of one LSB's step at
-   rfp - rfn (1.05 to 1.3 mV at the networks through the path's 0.545 V/V), at 67 deg and 247 deg
-   for I and 157 and 337 deg for Q. At tt every decision is right with 6.6 to 7.2 mV held at
-   A - B (``decision``, schematic).
+   rfp - rfn (1.05 to 1.3 mV at the networks through the path's 0.545 V/V), at 67 and 247 deg for
+   I and 157 and 337 deg for Q. Every decision is right at tt, slow_cold and fast_hot, with 8.6 to
+   9.2, 9.0 to 9.7 and 7.0 to 7.3 mV held at A - B (``decision``, schematic). The circuit with its
+   sets on adjacent phases held 4.9 to 5.4 mV there at tt, its axis 27 deg off. On the same loaded
+   machine a run took 350 to 368 s at tt against 429 to 433 s for that circuit.
 
 Power-down
 ----------
