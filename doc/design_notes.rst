@@ -438,9 +438,9 @@ Comparator input switches at the lowest level
    the tail node down, and they settle back through the two switches, whose resistance near the
    threshold differs by tens of percent from seed to seed. The switches are now 4 um NMOS and
    16 um PMOS, and ``mm_comparator`` prints the direct switch's resistance at the level
-   (``input_switch_kohm``): at most 4.1 kohm at slow_cold. The offset reads 2.9, 2.5 and 2.9 mV at
-   3 sigma at tt, slow_cold and fast_hot, the worst seed's mean plus 3 sigma 3.2 mV (20 seeds a
-   corner, schematic). With 8 um PMOS it was 4.6 mV at slow_cold, set by the two lowest levels.
+   (``input_switch_kohm``): at most 4.1 kohm at slow_cold. The offset's sigma is 0.97, 0.85 and
+   0.97 mV at tt, slow_cold and fast_hot, and the row reads at most 3.2 mV at 3 sigma about the
+   mean (20 seeds a corner, schematic). With 8 um PMOS it was 4.6 mV at slow_cold, set by the two lowest levels.
 
    A tail biased from a diode and a 100 kohm resistor on the clock, which keeps the pair's current
    independent of the level, was tried first. It held the tail node at the pair's Vgs after the
@@ -455,7 +455,7 @@ Detector axis one LO phase later
    lo45, swapped on lo225), which turns each axis by about 20 deg and raises the set's conversion by
    0.7 dB, since both pairs sample the same instant. With the shared switches of the next entry,
    ``lrr_det`` reads the I axis at 62.3, 68.6 and 58.6 deg at tt, slow_cold and fast_hot, against
-   path lags of 66.8, 69.1 and 65.0 deg (``det_path``), and the Q axis 90.3 to 90.2 deg later
+   path lags of 66.8, 69.1 and 65.0 deg (``det_path``), and the Q axis 90.2 to 90.3 deg later
    (schematic). Halving the gate drivers' inverters turned the axis only 0.7 deg further and was
    not kept.
 
@@ -496,11 +496,12 @@ Direct and swapped offsets
 
 Axis bench at a small tone
    ``det_axis`` drove a 10 mV peak tone. It now drives 2 mV, about three LSB steps at rfp - rfn.
-   On the circuit with the sets moved but separate switch pairs, it read the axes at 57.7 and
-   57.1 deg at tt, 2.4 deg earlier than ``lrr_det``, with 20.5 dB of gain (``det_axis``,
-   schematic). The gap to the lrr fit's 28.3 dB is mostly that A - B is taken from lpp alone, half
-   the differential output, and not compression. The circuit as it now stands has 175 transistors
-   against 183 before, and ``det_axis`` has not been rerun on it.
+   At tt it reads the I axis at 59.7 deg and the Q axis at 58.8 deg after the lo90 fundamental,
+   about 2.6 deg earlier than ``lrr_det``, with 22.5 dB of gain (``det_axis``, schematic). The gap
+   to the lrr fit's 28.3 dB is mostly that A - B is taken from lpp alone, half the differential
+   output, and not compression. The run took 830 s on a machine shared with other runs; the
+   circuit has 175 transistors against 183 before, and ``decision`` ran 16 % faster than on the
+   earlier circuit under the same load (next entry).
 
 Decision at the code's own phase
    ``decision`` put a 1 mV leak at 22.5 and 112.5 deg, where the circuit's leak arrives 65 to
