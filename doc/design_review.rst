@@ -38,8 +38,9 @@ finding whose run is not built yet says so, and stands in ``signoff/pending``.
      - LRR row
      - Sampling mixer with at least 1 pF on each output, sets moved 90 deg earlier, two passes,
        axis measured and fed to the model.
-     - ``det_axis`` at every corner at 600 MHz in CI; ``make long`` runs it at 432 and 864 MHz at
-       every corner and records the fitted axes in ``runs/long.txt``.
+     - The rows detector_axis_error_i and detector_axis_error_q on ``lrr`` at every corner and seed
+       at 600 MHz in CI; ``make long`` runs ``det_axis`` at 432 and 864 MHz at every corner and
+       records the fitted axes in ``runs/long.txt``.
    * - DR4
      - One resistively loaded pair cannot give 30 dB at 1.2 V.
      - Detector gain
@@ -214,3 +215,72 @@ harmonic rejection across the band and are not built yet; each stands in ``signo
      - Main promise
      - HRR3 and HRR5 at the band edges at the tolerance of ``tx``, as rows at every corner.
      - Not built yet (``signoff/pending``, review_dr23).
+   * - DR24
+     - The trim DAC's reference copy (1 um / 1 um) sat about 0.2 V under the nb diode's drain and
+       carried 0.71 of its share at slow_cold, so the LSB at the networks was 0.62 to 0.68 mV and
+       the range of about +-20 mV missed offsets of -27 mV.
+     - LRR row
+     - An exact twin of the nb diode under a cascode biased from its own leg, and 1.05 to 1.3 mV at
+       the networks as a project row.
+     - ``mm_trimdac`` (rows dac_lsb_networks and dac_half_step, 20 seeds at every corner);
+       ``signoff sim runs/crossed.toml mm_trimdac`` at the crossings; ``lrr`` at slow_cold.
+   * - DR25
+     - A bit is cleared only when both orders say too high, so the comparator's offset and the
+       detector's direct-against-swapped offset leave a one-sided error of 1.1 to 1.3 mV an axis at
+       the networks at slow_cold.
+     - LRR row
+     - Each held to a third of one LSB's step at A - B (about 4 mV) at every corner.
+     - ``mm_comparator`` (row comparator_offset, 4 mV at 3 sigma, at the detector's own level);
+       ``lrr`` (row detector_offset_split).
+   * - DR26
+     - The fit read the leak in one frozen LO state, which loads two groups of a channel through
+       crossed paths and leaves the third open: the fitted leak turned by about 2.5 deg and read
+       1.1 dB low.
+     - Model 1 to 2 dB optimistic
+     - The mean of two frozen states, which together load every group as the running LO does; the
+       fit fails where a channel's three group steps differ by more than 1 %.
+     - ``lrr_top`` and ``scripts/lrr.py``; ``tests/test_lrr_fit.py``.
+   * - DR27
+     - A trim set the I code to 32 and kept the old Q code, so after a load of 0 or 63 the first
+       pass ran against a Q error of 32 LSB.
+     - LRR after a load
+     - Both codes start at 32.
+     - ``logic`` (trims after loads of (0, 63) and (63, 0)); ``lrr`` on the model.
+   * - DR28
+     - The detector's I axis sat 21 to 32 deg from the direction in which the code moves the leak,
+       and two passes left tan^3 of the error on the other axis.
+     - LRR row
+     - The first capacitor pair of each set samples one LO phase later, and three passes.
+     - ``lrr`` (rows detector_axis_error_i and detector_axis_error_q, 20 seeds at every corner);
+       ``det_path`` and ``make long`` at the band edges.
+   * - DR29
+     - With a third of an LSB of one-sided offset a sign-only SAR ends up to 4/3 LSB from the null,
+       42.0 to 40.1 dB over the LSB window.
+     - LRR margin
+     - Each trial judged half an LSB below its code by a half-unit cell that ``den`` switches on.
+     - ``tests/test_trim_loop.py`` (one-sided offsets of a third of an LSB); ``mm_trimdac`` (row
+       dac_half_step); ``lrr``.
+   * - DR30
+     - A tenfold decoupling of vcas from its 17 kohm divider would settle in 2.2 us at slow_cold.
+     - Start-up
+     - None needed, since the paired run of DR21 showed that vcas does not set HRR3.
+     - ``startup`` at every corner.
+   * - DR31
+     - Moving one capacitor of every set puts both of a set's capacitors on pins of one parity, 12 fF
+       between odd and even LO pins, 0.6 ps of skew.
+     - HRR rows
+     - A dummy of four NAND inputs on each even pin.
+     - ``det_gain`` prints each pin's load and their spread (1.0 to 1.1 % without mismatch);
+       ``tx`` HRR at every corner.
+   * - DR32
+     - Three passes at 30 deg of axis error leave 6.4 % of the error, about 39 dB at a band edge.
+     - LRR at the band edges
+     - Axis error at most 24 deg at 432 and 864 MHz, or a fourth pass.
+     - ``det_path`` reads the leak's lag at the band edges. The axes there are not rerun on the
+       moved sets yet (``signoff/pending``, review_dr3_band_edges).
+   * - DR33
+     - The new rows did not fit the CI budget.
+     - Landings
+     - Cuts named before the new runs: six operating points in place of eleven in ``lrr_top``, the
+       DAC bench in two decks, and the axis rows taken from ``lrr`` in place of ``det_axis``.
+     - The CI log's run-time table (``scripts/runtime.py``); ``signoff/pending`` (ci_time).

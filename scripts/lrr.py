@@ -215,6 +215,7 @@ def fit(top, detector, comparator):
     figures["det_offset_split_mv"] = max(
         abs(parameters[f"det_{name}_offset_direct_mv"] - parameters[f"det_{name}_offset_swapped_mv"]) / 2
         for name in "iq")
+    figures["det_offset_split_lsb"] = figures["det_offset_split_mv"] / figures["lsb_step_ab_mv"]
     print(f"fit: one LSB at A - B {lsb_ab[0]:.2f} mV (I) and {lsb_ab[1]:.2f} mV (Q), comparator offset "
           f"{parameters['comparator_offset_mv']:.2f} mV")
     return parameters, figures

@@ -83,6 +83,8 @@ def test_known_plant():
     along = math.cos(math.radians(parameters["axis_i_deg"] - parameters["path_i_lag_deg"]))
     expected = 1000 * 20.0 * 1e-3 * parameters["path_i_gain"] * 0.8 * abs(along)
     assert figures["lsb_step_ab_mv"] == pytest.approx(expected)
+    assert figures["det_offset_split_mv"] == pytest.approx(1000 * 50.0 * 0.15e-3)
+    assert figures["det_offset_split_lsb"] == pytest.approx(figures["det_offset_split_mv"] / expected)
 
 
 def test_frozen_state_alone_is_not_used():
