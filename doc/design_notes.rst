@@ -884,6 +884,28 @@ LRR after trim short of 40 dB
    ``choir_trim`` takes tt seed 2 from 37.0 to 55.1 dB, and the detector sets one LO phase later
    to 52.1 dB. Both change the design and are not applied yet.
 
+   Fixed by the entries above: the DAC's exact reference copy under a cascode (LSB at the
+   networks 1.12 to 1.25 mV, range at least +-33.8 mV), the half-unit cell, both codes from 32
+   and three passes, the sets one LO phase later (axis errors -6.9 to +1.0 deg) and shared switch
+   pairs for the direct and swapped orders. Over 20 seeds a corner the trimmed LRR now reads
+   51.7 dB at tt, 50.8 dB at slow_cold and 50.0 dB at fast_hot at the worst seed, from 19.9 to
+   57.0 dB untrimmed (``signoff sim signoff/choir.toml lrr --samples 20``, model fitted to
+   schematic block runs).
+
+Model against the transistors after a trim
+   ``lrr_tx`` runs the model's trim at tt seed 11, whose untrimmed LRR was the lowest of the 20
+   (20.5 dB), and then the whole IP on transistors at the same seed with the trimmed codes copied
+   in through ``load``, 230 ns with the Fourier window over the last 100 ns. The whole-IP benches
+   now take the stored codes and a load pulse from parameters, off unless a bench sets them, and
+   the deck reads the codes back from the logic's outputs at the end; ``scripts/lrr.py`` fails the
+   run if they differ from the model's. The seed's mismatch is drawn from the run's own header with
+   the kit's mismatch sections and seed 11, as a sample of that seed has it, and ``lrr_top`` read
+   every figure the same as in sample 11 of the 20-seed run. With the detector from before its
+   sets moved, the model's trim ended at codes 50 and 44 with 49.6 dB and the transistors read
+   43.4 dB with those codes (carrier -10.22 dBm), 6.2 dB below the model (``lrr_tx``, schematic
+   with the extracted array). Part of the leak on transistors does not come from the baseband
+   offsets that the model carries; it has not been found yet and stays in ``signoff/pending``.
+
 Leak fitted in a frozen LO state
    ``lrr_top`` read every code with lo180 to lo315 high, which loads two groups of a channel through
    crossed paths and leaves the third open, where the running LO loads each group half of every
