@@ -169,10 +169,8 @@ offset, and the bit is kept as tried.
 Performance
 -----------
 
-The tables give the last recorded sign-off figures. Unless a row says otherwise, they come from the
-CI check run of commit 7fa07b3 (``signoff run signoff/choir.toml`` in a fresh clone). The CI check
-run of 61a9f87, the same circuit with a shorter settle in ``band``, repeats them within 0.02 dB and
-gives the rows of the model, the logic and the flow, which say so. "Extracted array" means a
+The tables give the last recorded sign-off figures. They come from the CI check run of commit
+1913f2d (``signoff run signoff/choir.toml`` in a fresh clone). "Extracted array" means a
 whole-IP run at transistor level in which the driver array is its drawn layout's capacitance-only
 extraction and every other block is its schematic with estimated wire loads. "Schematic" means a run
 of the blocks alone from their schematics. "Model" means the real-number model with every parameter
@@ -197,58 +195,58 @@ Rows of the specification
    * - function_tt: carrier at fLO + fBB (tx)
      - >= -15
      - dBm
-     - -9.96 (5.04)
+     - -9.95 (5.05)
      -
      -
      - extracted array
    * - function: carrier at fLO + fBB (tx)
      - >= -15
      - dBm
-     - -9.96 (5.04)
-     - -11.00 (4.00)
-     - -9.49 (5.51)
+     - -9.95 (5.05)
+     - -10.98 (4.02)
+     - -9.48 (5.52)
      - extracted array
    * - hrr3 at 3fLO - fBB (tx)
      - >= 45
      - dB
      - 53.8 (8.8)
-     - 54.3 (9.3)
+     - 54.1 (9.1)
      - 53.5 (8.5)
      - extracted array
    * - hrr5 at 5fLO + fBB (tx)
      - >= 45
      - dB
-     - 72.9 (27.9)
-     - 72.6 (27.6)
+     - 73.1 (28.1)
+     - 73.2 (28.2)
      - 71.0 (26.0)
      - extracted array
    * - hrr3_stretch (tx), stretch
      - >= 55
      - dB
      - 53.8 (-1.2)
-     - 54.3 (-0.7)
+     - 54.1 (-0.9)
      - 53.5 (-1.5)
      - extracted array
    * - fundamental_band at LO 432 MHz (band)
      - >= -15
      - dBm
      - -9.01 (5.99)
-     - -10.00 (5.00)
-     - -8.57 (6.43)
+     - -10.01 (4.99)
+     - -8.58 (6.42)
      - extracted array
    * - fundamental_band at LO 864 MHz (band)
      - >= -15
      - dBm
-     - -12.00 (3.00)
-     - -13.17 (1.83)
-     - -11.37 (3.63)
+     - -11.99 (3.01)
+     - -13.16 (1.84)
+     - -11.36 (3.64)
      - extracted array
    * - im3, tones at 10 and 12.5 MHz (im3)
      - <= -45
      - dBc
      - -57.9 (12.9)
-     - -51.4 (6.4)
-     - -57.7 (12.7)
+     - -51.3 (6.3)
+     - -57.6 (12.6)
      - extracted array
    * - im3_level, both tones (im3)
      - -18.5 to -17.5
@@ -267,16 +265,16 @@ Rows of the specification
    * - stability, least phase margin (stability)
      - >= 45
      - deg
-     - 60.9 (15.9)
+     - 60.8 (15.8)
      - 58.2 (13.2)
-     - 58.9 (13.9)
+     - 58.8 (13.8)
      - schematic
    * - startup (startup)
      - <= 2000
      - ns
-     - 1277 (723)
-     - 1136 (864)
-     - 1471 (529)
+     - 1288 (712)
+     - 1145 (855)
+     - 1480 (520)
      - extracted array
    * - logic_routed, routing violations (flow)
      - <= 0
@@ -288,53 +286,53 @@ Rows of the specification
    * - logic_setup_slack, slow and fast corners, 5 % derate (flow)
      - >= 0
      - ns
-     - 17.97 (17.97)
+     - 17.98 (17.98)
      -
      -
      - routed layout
    * - logic_hold_slack, slow and fast corners, 5 % derate (flow)
      - >= 0
      - ns
-     - 0.144 (0.144)
+     - 0.146 (0.146)
      -
      -
      - routed layout
-   * - hrr3_mismatch, hrr5_mismatch, worst of 20 seeds (hrr_mc, 61a9f87)
+   * - hrr3_mismatch, hrr5_mismatch, worst of 20 seeds (hrr_mc)
      - >= 40
      - dB
      - 68.8 (28.8), 79.6 (39.6)
      -
      -
      - model
-   * - lrr after trim, worst of 20 seeds (lrr, 61a9f87)
+   * - lrr after trim, worst of 20 seeds (lrr)
      - >= 40
      - dB
-     - 37.0 (-3.0)
-     - 31.0 (-9.0)
-     - 37.1 (-2.9)
+     - 51.7 (11.7)
+     - 50.8 (10.8)
+     - 50.0 (10.0)
      - model
-   * - lrr_untrimmed, range over 20 seeds (lrr, 61a9f87)
+   * - lrr_untrimmed, range over 20 seeds (lrr)
      - printed
      - dB
-     - 21.0 to 37.4
-     - 20.1 to 37.4
-     - 22.1 to 38.5
+     - 20.5 to 47.3
+     - 19.9 to 57.0
+     - 21.4 to 44.2
      - model
-   * - lrr_transistors with the model's codes (lrr_tx), stretch
+   * - lrr_transistors, seed 11 with the model's codes (lrr_tx), stretch
      - >= 40
      - dB
-     - not measured
+     - 53.0 (13.0)
      -
      -
      - extracted array
-   * - model_agreement of the carrier (agree, 61a9f87)
+   * - model_agreement of the carrier (agree)
      - <= 1
      - dB
-     - 0.55 (0.45)
+     - 0.53 (0.47)
      - 0.43 (0.57)
-     - 0.75 (0.25)
+     - 0.74 (0.26)
      - model against transistors
-   * - logic_bench, logic_reset (logic, 61a9f87)
+   * - logic_bench, logic_reset (logic)
      - 0 failures
      -
      - 0, 0 (0)
@@ -342,11 +340,13 @@ Rows of the specification
      -
      - Icarus
 
-The three rows of the trim logic come from the ``flow`` bench (``signoff sim`` and the CI check run of 61a9f87 read the same figures), which takes
+The three rows of the trim logic come from the ``flow`` bench, which takes
 ``choir_trim`` through the stock OpenROAD flow to a routed layout and times it at the library's slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) corners. Their one column is the single run. The worst setup
 check is the recovery of the reset at the slow corner, and the worst hold check is at the fast
-corner. The row marked "not measured" has no bench yet. The model's HRR carries the mismatch of
+corner. ``lrr_tx`` runs the model's trim at tt seed 11, the seed with the lowest untrimmed LRR, and
+then the whole IP on transistors with its codes loaded through ``load``; the model gives 59.8 dB at
+those codes, so it is about 7 dB optimistic there. The model's HRR carries the mismatch of
 the paths and groups and the linear poles, but not what sets the transistors' own HRR3, so its
 figures are far above those of ``tx`` and give the mismatch share only.
 
@@ -370,14 +370,14 @@ corner.
    * - carrier_full_scale (tx)
      - >= -12
      - dBm
-     - -9.96 (2.04)
-     - -11.00 (1.00)
-     - -9.49 (2.51)
+     - -9.95 (2.05)
+     - -10.98 (1.02)
+     - -9.48 (2.52)
      - extracted array
    * - sideband_sense, Q sign flipped (sideband)
      - >= 20
      - dB
-     - 42.6 (22.6)
+     - 42.5 (22.5)
      -
      -
      - extracted array
@@ -385,22 +385,22 @@ corner.
      - >= 0
      - V
      - 0.118 (0.118)
-     - 0.098 (0.098)
-     - 0.087 (0.087)
+     - 0.083 (0.083)
+     - 0.065 (0.065)
      - extracted array
    * - startup_rails, loops preset to opposite rails (startup_rails)
      - <= 2000
      - ns
-     - 1400 (600)
-     - 1393 (607)
-     - 1244 (756)
+     - 1421 (579)
+     - 1413 (587)
+     - 1251 (749)
      - extracted array
    * - standby_current, en low (standby)
      - <= 1
      - uA
-     - 0.054 (0.946)
+     - 0.059 (0.941)
      - 0.013 (0.987)
-     - 1.91 (-0.91)
+     - 1.98 (-0.98)
      - extracted array
    * - detector_gain (det_gain)
      - >= 30
@@ -415,6 +415,27 @@ corner.
      - 0, 0 (0)
      - 0, 0 (0)
      - 0, 0 (0)
+     - schematic
+   * - detector_axis_error_i, worst seed (lrr)
+     - -15 to 15
+     - deg
+     - -5.1 (9.9)
+     - -1.6 (13.4)
+     - -6.9 (8.1)
+     - schematic
+   * - detector_axis_error_q, worst seed (lrr)
+     - -15 to 15
+     - deg
+     - -4.4 (10.6)
+     - 1.0 (14.0)
+     - -6.3 (8.7)
+     - schematic
+   * - detector_offset_split, worst seed (lrr)
+     - <= 0.333
+     - LSB
+     - 0.15 (0.18)
+     - 0.31 (0.03)
+     - 0.14 (0.19)
      - schematic
    * - network_path_mismatch, RMS path error, worst seed (mm_network)
      - <= 1
@@ -433,72 +454,97 @@ corner.
    * - dac_monotonic, least step (mm_trimdac)
      - >= 0
      - LSB
-     - 0.66 (0.66)
-     - 0.63 (0.63)
+     - 0.71 (0.71)
      - 0.68 (0.68)
+     - 0.74 (0.74)
+     - schematic
+   * - dac_lsb_networks, range over seeds (mm_trimdac)
+     - 1.05 to 1.3
+     - mV
+     - 1.11 to 1.26 (0.04)
+     - 1.07 to 1.24 (0.02)
+     - 1.12 to 1.25 (0.05)
+     - schematic
+   * - dac_half_step, range over seeds (mm_trimdac)
+     - 0.4 to 0.6
+     - LSB
+     - 0.487 to 0.509 (0.087)
+     - 0.486 to 0.511 (0.086)
+     - 0.478 to 0.494 (0.078)
      - schematic
    * - detector_offset, 3 sigma about the mean (det_gain)
      - <= 4
      - mV
-     - 3.4 (0.6)
-     - 3.4 (0.6)
-     - 3.5 (0.5)
+     - 3.0 (1.0)
+     - 3.1 (0.9)
+     - 3.1 (0.9)
      - schematic
    * - comparator_offset, 3 sigma about the mean (mm_comparator)
-     - <= 10
+     - <= 4
      - mV
-     - 4.8 (5.2)
-     - 21.6 (-11.6)
-     - 4.0 (6.0)
+     - 3.2 (0.8)
+     - 2.7 (1.3)
+     - 3.2 (0.8)
      - schematic
    * - baseband_offset, worst seed (mm_offset)
      - <= 35
      - mV
-     - 22.3 (12.7)
-     - 25.0 (10.0)
-     - 19.5 (15.5)
+     - 24.6 (10.4)
+     - 27.1 (7.9)
+     - 21.8 (13.2)
      - schematic
 
-The offsets are the larger end of the 3-sigma range about the mean. The comparator offset comes
-from the CI check run of 61a9f87, whose bench draws the comparator's mismatch afresh; the run of
-7fa07b3 read 44.6 mV at slow_cold on other draws of the same seeds.
+The offsets are the larger end of the 3-sigma range about the mean. The axis errors and the offset
+split come from the detector's own run inside each ``lrr`` run, against the whole IP's operating
+points of the same run. The offset split is half the difference of the detector's direct and swapped
+offsets at A - B, over the step that one LSB makes there (19 to 28 mV).
 
 Known limits
 ~~~~~~~~~~~~
 
 Note these before you use the figures above:
 
-* With ``en`` low, the IP draws up to 1.91 uA at fast_hot (1.74 and 1.91 uA at the crossings
-  fast_hot_low and fast_wcs), against 1 uA. It is the off current of the lv devices that transmit
-  needs at ff and 85 C.
-* The comparator's offset misses its 10 mV at slow_cold, where the detector's output level falls to
-  about 0.6 V and the NMOS input pair barely conducts. A difference inside the offset keeps the bit
-  as tried, so a larger offset leaves more LO leak after the trim.
+* With ``en`` low, the IP draws up to 1.98 uA at fast_hot (1.74 and 1.91 uA at the crossings
+  fast_hot_low and fast_wcs, recorded before the trim DAC's cascode), against 1 uA. It is the off
+  current of the lv devices that transmit needs at ff and 85 C.
 * HRR3 is about 54 dB at every corner, short of the 55 dB stretch goal.
-* After a trim, the LO leak reaches 31.0 dB below the carrier at slow_cold and 37 dB at tt and
-  fast_hot on the worst of 20 seeds (model), against 40 dB. The trim DAC's range is about +-20 mV at
-  slow_cold, and the detector's axis sits 21 to 32 deg from the direction in which a code moves the
-  leak, so two passes leave part of one axis's error on the other.
+* The trim DAC's LSB at the networks follows the rppd corner, and reads 1.035 mV at slow_bcs and
+  1.38 mV at fast_wcs, outside its 1.05 to 1.3 mV window at those two crossings (range +-32.6 and
+  +-43.5 mV).
+* The LRR after a trim comes from the model. On transistors, at tt seed 11 with the model's codes,
+  it reads 53.0 dB where the model gives 59.8 dB, so expect the trimmed LRR on silicon some
+  7 dB below the model's figures.
+* The detector's axes at 432 and 864 MHz are recorded in ``runs/long.txt`` (``make long``).
 
 Curves
 ------
 
 Carrier against LO frequency
    The carrier at fLO + fBB at LO 432, 600 and 864 MHz at each corner, with a full-scale tone (10 MHz
-   at 600 MHz in tx, 12 MHz at the band edges in band). Extracted array, CI check run.
+   at 600 MHz in tx, 12 MHz at the band edges in band). Extracted array, CI check run of 1913f2d.
 
    .. image:: carrier_lo.png
 
 Harmonic rejection
-   HRR3 and HRR5 at LO 600 MHz with a 10 MHz tone at each corner (extracted array, CI check run), and
-   at tt over five fixed mismatch seeds (``make mc``, recorded in ``runs/mc.txt``), where the carrier
-   read -10.19 to -9.71 dBm and the untrimmed LO leak -34 to -21 dBc.
+   HRR3 and HRR5 at LO 600 MHz with a 10 MHz tone at each corner (extracted array, CI check run of
+   1913f2d), and at tt over five fixed mismatch seeds (``make mc``, recorded in ``runs/mc.txt`` on the
+   circuit before the trim DAC and detector changed), where the carrier read -10.19 to -9.71 dBm and
+   the untrimmed LO leak -34 to -21 dBc.
 
    .. image:: rejection.png
 
+LO leak before and after a trim
+   The carrier over the LO leak of each of the 20 mismatch seeds at every corner, before a trim and
+   after it (model fitted to schematic block runs at each corner and seed, CI check run of 1913f2d).
+   On transistors, tt seed 11 with the model's codes reads 53.0 dB against the model's 59.8 dB
+   (``lrr_tx``).
+
+   .. image:: lrr.png
+
 Standby current
-   The supply current with ``en`` low at the three corners (CI check run) and at the five crossings
-   of the ranges that the corners leave out (``make crossed``, recorded in ``runs/crossed.txt``).
+   The supply current with ``en`` low at the three corners (CI check run of 1913f2d) and at the five
+   crossings of the ranges that the corners leave out (``make crossed``, recorded in
+   ``runs/crossed.txt`` on the circuit before the trim DAC's cascode).
    Extracted array. Bars above the limit are drawn red.
 
    .. image:: standby.png
@@ -521,7 +567,7 @@ Layout
 The driver's 5:7:5 input array (``choir_drv_array``, 34 units) is drawn in common centroid, with a
 dummy unit at both ends of every row and the I and Q groups interleaved. It is 125.8 um by 37.8 um
 and passes DRC and LVS. Its transconductance into its load at 864 MHz, on its extraction, is 20.7,
-21.9 and 19.0 mS a side at tt, slow_cold and fast_hot against 12.1 mS (CI check run).
+21.9 and 19.0 mS a side at tt, slow_cold and fast_hot against 12.1 mS (CI check run of 1913f2d).
 
 .. image:: choir_drv_array.png
 

@@ -789,6 +789,18 @@ CI over its time
    280 CPU minutes of it, from 413, and the model's runs 134 (``lrr`` 108, ``agree`` 18, ``hrr_mc`` 8).
    Both are still over the plan's budget on the slower machine, about twice this one's time.
 
+   The trim's new rows were counted before they landed: ``lrr_tx`` adds about 17 CPU minutes and
+   the networks in ``mm_trimdac`` about 9. Against them, ``lrr_top`` takes six whole-IP operating
+   points in place of eleven (LRR run time), and the detector's axis rows come from the detector
+   run inside every ``lrr`` run, against the direction in which the codes move the leak, so the
+   settled ``det_axis`` run (about 34 CPU minutes a CI) is now a design bench and runs at the band
+   edges in ``make long``. The CI check run of 1913f2d took 58 minutes and 390 CPU minutes in 513
+   ngspice runs, its longest run 32.3 CPU minutes (``im3``): ``im3`` 95, ``lrr`` 88, ``tx`` 41,
+   ``band`` 34, ``decision`` 29, ``agree`` 18, ``lrr_tx`` 17, ``idd`` 16 and ``mm_trimdac`` 15 CPU
+   minutes. That is about the time of the two runs before it with two more rows' runs, and still
+   8 minutes over the plan's 50 minutes on eight cores. The 120 ns detector run of ``lrr`` (about
+   a minute of each run, 60 runs a CI) is the largest piece that no row's tolerance holds fixed.
+
 LRR run time
    One ``lrr`` run at tt took 114 s of analysis: 44 s of whole-IP operating points and AC in
    ``lrr_top``, 66 s of the 120 ns detector run in ``lrr_det`` and 4.5 s of ``mm_comparator``. Every
@@ -902,7 +914,9 @@ Model against the transistors after a trim
    the kit's mismatch sections and seed 11, as a sample of that seed has it, and ``lrr_top`` read
    every figure the same as in sample 11 of the 20-seed run. With the detector from before its
    sets moved, the model's trim ended at codes 50 and 44 with 49.6 dB and the transistors read
-   43.4 dB with those codes (carrier -10.22 dBm), 6.2 dB below the model (``lrr_tx``, schematic
+   43.4 dB with those codes (carrier -10.22 dBm), 6.2 dB below the model. With the final detector
+   the trim ends at codes 51 and 44, where the model gives 59.8 dB and the transistors 53.0 dB
+   (carrier -10.21 dBm), 6.8 dB below the model (``lrr_tx``, CI check run of 1913f2d, schematic
    with the extracted array). Part of the leak on transistors does not come from the baseband
    offsets that the model carries; it has not been found yet and stays in ``signoff/pending``.
 

@@ -101,9 +101,10 @@ def read_seeds(path, figure):
     return values
 
 
-def finish(figure, axes, name, note):
+def finish(figure, axes, name, note, columns=1):
     axes.grid(True, color="0.85", linewidth=0.6)
-    axes.legend(fontsize=7, frameon=False)
+    axes.legend(fontsize=7 if columns == 1 else 6, frameon=False, ncol=columns,
+                loc="best" if columns == 1 else "upper center")
     figure.text(0.01, 0.01, note, fontsize=6, color="0.35")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     path = Path("doc") / f"{name}.png"
@@ -172,6 +173,26 @@ def plot_conditions(rows, crossed_path, plot, bench, figure_name, limit, unit, l
            f"locked corners: {source_label(locked)}; crossings: {crossed_path} (make crossed)")
 
 
+# Untrimmed and trimmed LRR of each mismatch seed at every corner, from the model
+def plot_lrr(rows):
+    seeds = [str(seed) for seed in range(1, 21)]
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    records = []
+    for index, corner in enumerate(CORNERS):
+        for kind, marker in (("untrimmed", "x"), ("trimmed", "o")):
+            found = points(rows, "lrr", f"{kind} {corner}", seeds)
+            records += found
+            axes.plot([int(seed) + 0.2 * (index - 1) for seed in seeds], [record["y"] for record in found],
+                      marker, markersize=4, linestyle="none", color=f"C{index}",
+                      label=f"{kind}, {corner}")
+    axes.axhline(40, color="red", linewidth=1, linestyle=":", label="limit 40 dB after trim")
+    axes.set_xlabel("mismatch seed")
+    axes.set_ylabel("carrier over LO leak (dB)")
+    axes.set_xticks(range(1, 21, 2))
+    axes.set_ylim(15, 95)
+    finish(figure, axes, "lrr", source_label(records), columns=3)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from recorded runs")
     parser.add_argument("--values", action="append", default=[],
@@ -182,6 +203,7 @@ def main():
         rows = read_values([Path("doc/datasheet_values.csv")] + [Path(p) for p in arguments.values])
         plot_carrier(rows)
         plot_rejection(rows, Path("runs/mc.txt"))
+        plot_lrr(rows)
         plot_conditions(rows, Path("runs/crossed.txt"), "standby", "standby", "standby_ua",
                         1.0, "uA", "supply current, en low (uA)", log=True)
         plot_conditions(rows, Path("runs/crossed.txt"), "startup", "startup", "settle_ns",

@@ -27,45 +27,54 @@ feedthrough under a synthesisable sequencer.
 The figures below come from schematic simulations of the whole IP at transistor level, with the
 driver array as its drawn layout's capacitance-only extraction and every other block with junction
 areas from the kit's models and estimated wire loads. They come from one `.ci/run` in a fresh clone
-of commit 61a9f87 (the CI check run, `signoff run signoff/choir.toml`). The rows of the model come
+of commit 1913f2d (the CI check run, `signoff run signoff/choir.toml`). The rows of the model come
 last, and say so.
 
 | Row | Bench | Specification | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| function_tt, function: carrier at fLO+fBB, dBm | tx | >= -15 | -9.96 | -11.00 | -9.49 |
-| carrier_full_scale, dBm | tx | >= -12.0 | -9.96 | -11.00 | -9.49 |
-| hrr3, dB | tx | >= 45 | 53.8 | 54.3 | 53.5 |
-| hrr5, dB | tx | >= 45 | 72.9 | 72.6 | 71.0 |
-| hrr3_stretch, dB | tx | >= 55 (stretch) | 53.8 (missed) | 54.3 (missed) | 53.5 (missed) |
-| fundamental_band at 432 MHz, dBm | band | >= -15 | -9.02 | -10.02 | -8.59 |
-| fundamental_band at 864 MHz, dBm | band | >= -15 | -12.00 | -13.18 | -11.38 |
-| im3, dBc | im3 | <= -45 | -57.9 | -51.4 | -57.7 |
+| function_tt, function: carrier at fLO+fBB, dBm | tx | >= -15 | -9.95 | -10.98 | -9.48 |
+| carrier_full_scale, dBm | tx | >= -12.0 | -9.95 | -10.98 | -9.48 |
+| hrr3, dB | tx | >= 45 | 53.8 | 54.1 | 53.5 |
+| hrr5, dB | tx | >= 45 | 73.1 | 73.2 | 71.0 |
+| hrr3_stretch, dB | tx | >= 55 (stretch) | 53.8 (missed) | 54.1 (missed) | 53.5 (missed) |
+| fundamental_band at 432 MHz, dBm | band | >= -15 | -9.01 | -10.01 | -8.58 |
+| fundamental_band at 864 MHz, dBm | band | >= -15 | -11.99 | -13.16 | -11.36 |
+| im3, dBc | im3 | <= -45 | -57.9 | -51.3 | -57.6 |
 | im3_level (both tones), dBm | im3 | -18.5 to -17.5 | -17.96, -18.14 | -17.94, -18.18 | -17.95, -18.07 |
 | supply_current (1.2 V, 27 C), mA | idd | <= 20 | 16.8 | 15.3 | 18.5 |
-| stability (least phase margin), deg | stability | >= 45 | 60.9 | 58.2 | 58.9 |
-| startup, ns | startup | <= 2000 | 1277 | 1136 | 1471 |
-| startup_rails, ns | startup_rails | <= 2000 | 1400 | 1393 | 1244 |
-| sideband_sense (Q sign flipped), dB | sideband | >= 20 | +42.6 | | |
-| dc_headroom, V | op | >= 0 | 0.118 | 0.098 | 0.087 |
-| standby_current (en low), uA | standby | <= 1 | 0.054 | 0.013 | 1.91 (missed) |
+| stability (least phase margin), deg | stability | >= 45 | 60.8 | 58.2 | 58.8 |
+| startup, ns | startup | <= 2000 | 1288 | 1145 | 1480 |
+| startup_rails, ns | startup_rails | <= 2000 | 1421 | 1413 | 1251 |
+| sideband_sense (Q sign flipped), dB | sideband | >= 20 | +42.5 | | |
+| dc_headroom, V | op | >= 0 | 0.118 | 0.083 | 0.065 |
+| standby_current (en low), uA | standby | <= 1 | 0.059 | 0.013 | 1.98 (missed) |
 | detector_gain, dB | det_gain | >= 30 | 34.4 | 36.9 | 31.6 |
 | trim_decisions (wrong of two, each axis) | decision | 0 | 0, 0 | 0, 0 | 0, 0 |
-| detector axis, I and Q, 600 MHz (deg after lo0, lo90) | det_axis | printed | 37.4, 37.7 | 44.8, 44.5 | 33.7, 34.0 |
 | logic_bench, logic_reset: failures, unknown outputs | logic (Icarus) | 0, 0 | 0, 0 | | |
-| logic_routed, logic_setup_slack, logic_hold_slack (slow and fast library corners, 5 % derate) | flow (routed layout) | 0, >= 0 ns, >= 0 ns | 0, 17.97 ns, 0.144 ns | | |
+| logic_routed, logic_setup_slack, logic_hold_slack (slow and fast library corners, 5 % derate) | flow (routed layout) | 0, >= 0 ns, >= 0 ns | 0, 17.98 ns, 0.146 ns | | |
 
 HRR3 and HRR5 are the carrier at 610 MHz over the products at 1790 and 3010 MHz, with a 10 MHz
 full-scale tone. The supply current is the larger of transmit and trim at 1.2 V and 27 C. The
-mismatch rows run 20 fixed seeds at every corner:
+mismatch rows run 20 fixed seeds at every corner (schematic):
 
 | Row | Bench | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
 | network_path_mismatch: RMS path error, worst seed, % | mm_network | <= 1 | 0.27 | 0.40 | 0.27 |
 | driver_group_mismatch: worst group error, % | mm_driver | <= 5 | 1.82 | 2.09 | 1.28 |
-| dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.66 | 0.63 | 0.68 |
-| detector_offset, mV at 3 sigma about the mean | det_gain | <= 4 | -3.4 to 3.4 | -3.4 to 3.3 | -3.5 to 3.5 |
-| comparator_offset at the detector's output level, mV at 3 sigma about the mean | mm_comparator | <= 10 | -4.8 to 4.2 | -21.1 to 21.6 (missed) | -4.0 to 3.4 |
-| baseband_offset: larger of I and Q, worst seed, mV | mm_offset | <= 35 | 22.3 | 25.0 | 19.5 |
+| dac_monotonic: least step, LSB | mm_trimdac | >= 0 | 0.71 | 0.68 | 0.74 |
+| dac_lsb_networks: LSB at the networks, range over seeds, mV | mm_trimdac | 1.05 to 1.3 | 1.11 to 1.26 | 1.07 to 1.24 | 1.12 to 1.25 |
+| dac_half_step: half-unit cell, range over seeds, LSB | mm_trimdac | 0.4 to 0.6 | 0.487 to 0.509 | 0.486 to 0.511 | 0.478 to 0.494 |
+| detector_offset, mV at 3 sigma about the mean | det_gain | <= 4 | -2.5 to 3.0 | -2.5 to 3.1 | -2.6 to 3.1 |
+| comparator_offset at the detector's output level, mV at 3 sigma about the mean | mm_comparator | <= 4 | -3.2 to 2.6 | -2.7 to 2.4 | -3.2 to 2.7 |
+| baseband_offset: larger of I and Q, worst seed, mV | mm_offset | <= 35 | 24.6 | 27.1 | 21.8 |
+| detector_axis_error_i, range over seeds, deg | lrr (detector run) | -15 to 15 | -5.1 to -3.9 | -1.6 to 0.5 | -6.9 to -6.0 |
+| detector_axis_error_q, range over seeds, deg | lrr (detector run) | -15 to 15 | -4.4 to -3.4 | -0.9 to 1.0 | -6.3 to -5.8 |
+| detector_offset_split: direct against swapped at A - B, worst seed, LSB | lrr (detector run) | <= 0.333 | 0.15 | 0.31 | 0.14 |
+
+The axis errors are the detector's axes, from the detector's own run in each `lrr` run, against the
+direction in which each code moves the leak at rfp/rfn, from the whole IP's operating points in the
+same run. The offset split is half the difference of the detector's direct and swapped offsets at
+A - B over the step that one LSB makes there (19 to 28 mV at A - B).
 
 The rows of the model come from `model/choir_rf.sv` and `model/choir_trim_loop.sv`, with every
 parameter fitted to block runs at the run's own corner and seed (model figures):
@@ -74,35 +83,43 @@ parameter fitted to block runs at the run's own corner and seed (model figures):
 |---|---|---|---|---|---|
 | hrr3_mismatch, worst of 20 seeds, dB | hrr_mc | >= 40 | 68.8 | | |
 | hrr5_mismatch, worst of 20 seeds, dB | hrr_mc | >= 40 | 79.6 | | |
-| model_agreement: carrier, model against its own transistor run, dB | agree | <= 1 | 0.55 | 0.43 | 0.75 |
-| lrr after trim, worst of 20 seeds, dB | lrr | >= 40 | 37.0 (missed) | 31.0 (missed) | 37.1 (missed) |
-| lrr_untrimmed, range over 20 seeds, dB | lrr | printed | 21.0 to 37.4 | 20.1 to 37.4 | 22.1 to 38.5 |
+| model_agreement: carrier, model against its own transistor run, dB | agree | <= 1 | 0.53 | 0.43 | 0.74 |
+| lrr after trim, worst of 20 seeds, dB | lrr | >= 40 | 51.7 | 50.8 | 50.0 |
+| lrr_untrimmed, range over 20 seeds, dB | lrr | printed | 20.5 to 47.3 | 19.9 to 57.0 | 21.4 to 44.2 |
+| lrr_transistors: seed 11, model's codes on transistors, dB | lrr_tx (extracted array) | >= 40 (stretch) | 53.0 | | |
 
 The model's HRR is far above the transistors' (72.9 dB HRR3 at tt without mismatch against 53.8 on
 `tx`), because it carries the path and group mismatch and the linear poles but not what sets the
-transistors' own HRR3, so `hrr_mc` gives the mismatch share only. The trimmed LRR misses at 1, 3 and
-3 of 20 seeds at tt, slow_cold and fast_hot: the DAC's range at slow_cold, the detector's axis 21 to
-32 deg from the leak's direction, and a swap-dependent mixer offset (design notes, LRR after trim
-short of 40 dB).
+transistors' own HRR3, so `hrr_mc` gives the mismatch share only. The trim runs three passes from
+both codes at 32, with each trial judged half an LSB below its code, and ends at least 50.0 dB
+below the carrier on every seed at every corner (model). `lrr_tx` runs the model's trim at tt seed
+11, the seed with the lowest untrimmed LRR, and then the whole IP on transistors with the codes
+(51, 44) loaded through `load`: 53.0 dB, against 59.8 dB that the model gives at those codes. Part
+of the transistors' leak does not come from the baseband offsets that the model carries, and
+`signoff/pending` lists it (lrr_model_gap).
 
-`make mc` runs `tx` at tt over five fixed seeds (`runs/mc.txt`): the carrier reads -10.19 to
--9.71 dBm, HRR3 53.4 to 54.3 dB and HRR5 71.6 to 73.0 dB, against 53.8 and 72.9 dB without
-mismatch, and the untrimmed LO leak -34 to -21 dBc.
+`make mc` runs `tx` at tt over five fixed seeds (`runs/mc.txt`, circuit before the trim DAC and
+detector changed): the carrier reads -10.19 to -9.71 dBm, HRR3 53.4 to 54.3 dB and HRR5 71.6 to
+73.0 dB, against 53.8 and 72.9 dB without mismatch, and the untrimmed LO leak -34 to -21 dBc.
 
 At the five crossings of the specification's ranges that the locked corners leave out (`make
-crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes within 14 mV of 0.70 V,
-the loops keep 57 deg of margin, the DAC stays monotonic, the detector keeps 30.7 dB, every
-transistor stays saturated (24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its
-weakest carrier, -13.5 dBm, at slow_hot_low, and the IP starts within 1,737 ns. The standby current
-misses at fast_hot_low and fast_wcs (1.74 and 1.91 uA, schematic).
+crossed`, recorded in `runs/crossed.txt` on the circuit before the trim DAC, detector and comparator
+changed), the biquad holds both common modes within 14 mV of 0.70 V, the loops keep 57 deg of
+margin, the DAC stays monotonic, the detector keeps 30.7 dB, every transistor stays saturated
+(24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its weakest carrier,
+-13.5 dBm, at slow_hot_low, and the IP starts within 1,737 ns. The standby current misses at
+fast_hot_low and fast_wcs (1.74 and 1.91 uA, schematic). On the new trim DAC alone, the LSB at the
+networks reads 1.27, 1.12, 1.14, 1.035 and 1.38 mV at slow_hot_low, fast_cold, fast_hot_low,
+slow_bcs and fast_wcs (`signoff sim runs/crossed.toml mm_trimdac`, schematic): the last two miss
+the 1.05 to 1.3 mV window, since the rppd corner moves the transresistance to the networks.
 
 The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
 LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
 and fast_hot against 12.1 mS (CI check run). The array is 125.8 um by 37.8 um
 (`doc/choir_drv_array.png`). All four planted faults are caught in the CI check run: the inverted
-common-mode sense (stability, no phase margin), group a's centre path left open (hrr3_mismatch,
-31.7 to 32.0 dB over 20 seeds, model), the SAR keeping the wrong half on a disagreeing pair
-(logic_bench, 3 failures) and one driver unit's gate wires swapped (LVS of the array). Every row that misses, and every part not built yet, stands in
+common-mode sense (stability), group a's centre path left open (hrr3_mismatch, model), the SAR
+keeping the wrong half on a disagreeing pair (logic_bench) and one driver unit's gate wires swapped
+(LVS of the array). Every row that misses, and every part not built yet, stands in
 `signoff/pending` with its reason, and CI prints it. The design notes in `doc/design_notes.rst`
 give the cause and fix of each failure met, with the figures of each stage alone, and
 `doc/design_review.rst` maps each finding of the plan's review to the bench that covers it.
@@ -114,29 +131,28 @@ both for every run (`scripts/runtime.py`). In the CI check run, with eight runs 
 
 | Bench | Runs | Simulated a run | CPU minutes a run | CPU s/ns |
 |---|---|---|---|---|
-| im3 | 3 | 535 ns | 31.6 to 33.2 | 3.5 to 3.7 |
-| lrr (model, with its block runs) | 60 | operating points, a 120 ns detector run, Icarus | 1.3 to 2.3 | |
-| tx | 3 | 200 ns | 12.3 to 12.7 | 3.7 to 3.8 |
-| det_axis | 3 | 1.6 us, detector alone | 10.8 to 11.8 | |
-| decision | 6 | 1.1 us, detector and comparator | 4.5 to 5.6 | |
-| band (432 / 864 MHz) | 6 | 133 ns | 3.3 to 5.9 | 1.5 to 2.7 |
-| agree (model and a short transistor run) | 3 | 133 ns | 5.7 to 6.4 | |
-| idd | 3 | 135 ns | 4.8 to 5.0 | 2.1 to 2.2 |
-| sideband | 1 | 100 ns | 3.9 | 2.4 |
-| startup, startup_rails | 6 | 2.5 us, LO frozen | 1.3 to 2.0 | 0.03 to 0.05 |
-| hrr_mc (model, with its block deck) | 20 | | 0.3 to 0.5 | |
-| mm_comparator | 60 | an operating point, then 11 short runs of the comparator alone | 0.06 to 0.13 | |
-| other DC and AC benches, with 20 seeds a corner for the mismatch rows, and the 20 `hrr_mc` runs of the centre-path fault | 329 | | under 0.4 | |
+| im3 | 3 | 535 ns | 31.1 to 32.3 | 3.5 to 3.6 |
+| lrr (model, with its block runs) | 60 | six operating points and four AC runs of the whole IP, a 120 ns detector run, Icarus | 0.87 to 2.09 | |
+| tx | 3 | 200 ns | 13.5 to 13.8 | 4.1 |
+| band (432 / 864 MHz) | 6 | 133 ns | 4.3 to 7.1 | 2.0 to 3.2 |
+| decision | 6 | 1.1 us, detector and comparator | 4.6 to 5.0 | |
+| agree (model and a short transistor run) | 3 | 133 ns | 5.8 to 6.1 | |
+| lrr_tx (model's trim, then the whole IP) | 1 | the lrr runs, then 230 ns | 17.3 | |
+| idd | 3 | 135 ns | 5.1 to 5.2 | 2.3 |
+| mm_trimdac (64 codes, then the networks) | 60 | | 0.16 to 0.38 | |
+| hrr_mc and its centre-path fault (model, with its block deck) | 40 | | 0.3 to 0.6 | |
+| startup, startup_rails | 6 | 2.5 us, LO frozen | 1.3 to 1.5 | 0.03 |
+| sideband | 1 | 100 ns | 4.2 | 2.5 |
+| mm_comparator | 60 | an operating point, then 11 short runs of the comparator alone | 0.06 to 0.12 | |
+| other DC and AC benches, with 20 seeds a corner for the mismatch rows | about 260 | | under 0.6 | |
 
-The CI check run took 59 minutes, 416 CPU minutes, and its longest run 33.2 CPU minutes (`im3`).
-The model's runs took 134 CPU minutes of it (`lrr` 108, `agree` 18, `hrr_mc` 8), and the flow of
-the trim logic about 3 minutes of wall time. The transistor benches took about 280 CPU minutes, from
-413 in the run before, through the comparator's search on the comparator alone, a shorter settle in
-`band` and a 40 ps step limit in `det_axis`. That is still over the plan's budget of 60 minutes on
-the slower machine of this kind, and `signoff/pending` lists it (design notes, CI over its time).
-A second CI check run, of commit e942351, read every figure the same in 56 minutes and 380 CPU
-minutes, its longest run 27.7 CPU minutes, so the same runs vary by about a tenth from one CI run to
-the next.
+The CI check run took 58 minutes, 390 CPU minutes in 513 ngspice runs, and its longest run
+32.3 CPU minutes (`im3`). The new runs, `lrr_tx` (17 CPU minutes) and the networks in `mm_trimdac`
+(9 more), were paid for before they landed: `lrr_top` reads each DAC bit's step from its current
+and needs six operating points in place of eleven (`lrr` 88 CPU minutes, from 108), and the detector
+axis rows come from the `lrr` runs, so `det_axis` (34 CPU minutes) is now a design bench. That is
+still over the plan's 50 minutes on eight cores, and `signoff/pending` lists it (design notes, CI
+over its time).
 
 ## Ports
 
