@@ -514,7 +514,9 @@ Note these before you use the figures above:
 * The LRR after a trim comes from the model. On transistors, at tt seed 11 with the model's codes,
   it reads 53.0 dB where the model gives 59.8 dB, so expect the trimmed LRR on silicon some
   7 dB below the model's figures.
-* The detector's axes at 432 and 864 MHz are recorded in ``runs/long.txt`` (``make long``).
+* At 864 MHz the detector's axis sits up to 18 deg from the leak's direction (``make long`` and
+  ``det_path``, schematic), against 7 deg at 600 MHz, so three passes leave more of one axis's
+  error on the other there. The trimmed LRR at the band edges has not been run on the model.
 
 Curves
 ------

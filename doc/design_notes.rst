@@ -462,7 +462,12 @@ Detector axis one LO phase later
    ``det_path`` reads the path lag at the band edges: 54.1 and 83.8 deg at tt, 55.6 and 86.9 deg at
    slow_cold, 53.2 and 81.2 deg at fast_hot (432 and 864 MHz, schematic). The leak turns 30 deg
    from 432 to 864 MHz and the axis about 14 deg (``make long`` before this change), so the axis
-   errors at 864 MHz are the largest.
+   errors at 864 MHz are the largest. ``make long`` on the moved sets reads the I axes at 54.0 and
+   68.5 deg at tt, 59.8 and 80.3 deg at slow_cold and 51.0 and 63.4 deg at fast_hot, and the Q axes
+   within 1.2 deg of them (``det_axis``, 2 mV tone, schematic): errors of -0.1 and -15.3, +4.2 and
+   -6.6, and -2.2 and -17.8 deg against the path lags, inside the 24 deg that three passes need.
+   ``det_axis`` reads about 2.4 deg earlier than ``lrr_det`` at 600 MHz, and the code moves the leak
+   about 2.6 deg past the path lag, so the two offsets roughly cancel in these errors.
 
    The odd LO pins now drive four NAND inputs each and the even pins none. Each even pin carries a
    dummy of four NAND inputs, NMOS and PMOS with their drains on the rails as the disabled NANDs'

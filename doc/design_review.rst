@@ -276,8 +276,9 @@ harmonic rejection across the band and are not built yet; each stands in ``signo
      - Three passes at 30 deg of axis error leave 6.4 % of the error, about 39 dB at a band edge.
      - LRR at the band edges
      - Axis error at most 24 deg at 432 and 864 MHz, or a fourth pass.
-     - ``det_path`` reads the leak's lag at the band edges. The axes there are not rerun on the
-       moved sets yet (``signoff/pending``, review_dr3_band_edges).
+     - ``make long`` (axes at 432 and 864 MHz at every corner, ``runs/long.txt``) against ``det_path``
+       (the leak's lag there): errors of -18 to +4 deg. The model's band-edge test still uses the
+       600 MHz axes (``signoff/pending``, review_dr3_band_edges).
    * - DR33
      - The new rows did not fit the CI budget.
      - Landings

@@ -200,9 +200,11 @@ and extracts it. Three targets run what CI has no time for and record it in `run
 | `make mc` | `tx` at tt over five fixed mismatch seeds | `runs/mc.txt` |
 | `make long` | the detector axis at 432 and 864 MHz at every corner | `runs/long.txt` |
 
-`make long` reads the detector's axes 32.1 and 45.8 deg at tt, 38.2 and 55.5 deg at slow_cold and
-29.1 and 40.6 deg at fast_hot for the I sets at 432 and 864 MHz (schematic), against 37.3, 44.8 and
-33.6 deg at 600 MHz.
+`make long` reads the detector's I axes at 54.0 and 68.5 deg at tt, 59.8 and 80.3 deg at slow_cold
+and 51.0 and 63.4 deg at fast_hot at 432 and 864 MHz (`det_axis`, 2 mV tone, schematic), against
+path lags of 54.1 and 83.8, 55.6 and 86.9, and 53.2 and 81.2 deg there (`det_path`, schematic):
+the axis errors reach -18 deg at 864 MHz, inside the 24 deg that three passes need at the band
+edges.
 
 ## Layout of the repository
 
