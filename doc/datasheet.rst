@@ -95,7 +95,7 @@ Modes
 Transmit
    With ``en`` high and no trim running, the IP transmits. The detector is unbiased and its mixer
    switches are open, so it does not load the output. The IP reaches its operating point within 2 us
-   of the rising edge of ``en`` (1,471 ns at most at the three corners, and 1,737 ns at most at the
+   of the rising edge of ``en`` (1,480 ns at most at the three corners, and 1,746 ns at most at the
    crossings of the ranges).
 
 Trim
@@ -504,9 +504,9 @@ Known limits
 
 Note these before you use the figures above:
 
-* With ``en`` low, the IP draws up to 1.98 uA at fast_hot (1.74 and 1.91 uA at the crossings
-  fast_hot_low and fast_wcs, recorded before the trim DAC's cascode), against 1 uA. It is the off
-  current of the lv devices that transmit needs at ff and 85 C.
+* With ``en`` low, the IP draws up to 1.98 uA at fast_hot (1.80 and 1.98 uA at the crossings
+  fast_hot_low and fast_wcs), against 1 uA. It is the off current of the lv devices that transmit
+  needs at ff and 85 C.
 * HRR3 is about 54 dB at every corner, short of the 55 dB stretch goal.
 * The trim DAC's LSB at the networks follows the rppd corner, and reads 1.035 mV at slow_bcs and
   1.38 mV at fast_wcs, outside its 1.05 to 1.3 mV window at those two crossings (range +-32.6 and
@@ -546,7 +546,7 @@ LO leak before and after a trim
 Standby current
    The supply current with ``en`` low at the three corners (CI check run of 1913f2d) and at the five
    crossings of the ranges that the corners leave out (``make crossed``, recorded in
-   ``runs/crossed.txt`` on the circuit before the trim DAC's cascode).
+   ``runs/crossed.txt``).
    Extracted array. Bars above the limit are drawn red.
 
    .. image:: standby.png

@@ -103,15 +103,15 @@ detector changed): the carrier reads -10.19 to -9.71 dBm, HRR3 53.4 to 54.3 dB a
 73.0 dB, against 53.8 and 72.9 dB without mismatch, and the untrimmed LO leak -34 to -21 dBc.
 
 At the five crossings of the specification's ranges that the locked corners leave out (`make
-crossed`, recorded in `runs/crossed.txt` on the circuit before the trim DAC, detector and comparator
-changed), the biquad holds both common modes within 14 mV of 0.70 V, the loops keep 57 deg of
-margin, the DAC stays monotonic, the detector keeps 30.7 dB, every transistor stays saturated
-(24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its weakest carrier,
--13.5 dBm, at slow_hot_low, and the IP starts within 1,737 ns. The standby current misses at
-fast_hot_low and fast_wcs (1.74 and 1.91 uA, schematic). On the new trim DAC alone, the LSB at the
-networks reads 1.27, 1.12, 1.14, 1.035 and 1.38 mV at slow_hot_low, fast_cold, fast_hot_low,
-slow_bcs and fast_wcs (`signoff sim runs/crossed.toml mm_trimdac`, schematic): the last two miss
-the 1.05 to 1.3 mV window, since the rppd corner moves the transresistance to the networks.
+crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes within 14 mV of 0.70 V,
+the loops keep 57 deg of margin, the DAC stays monotonic, the detector keeps 30.7 dB, the comparator
+resolves its inputs at the detector's level with its input switch under 1.6 kohm, every transistor
+stays saturated (24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its weakest
+carrier, -13.5 dBm, at slow_hot_low, and the IP starts within 1,746 ns. Two figures miss there
+(schematic): the standby current at fast_hot_low and fast_wcs (1.80 and 1.98 uA), and the trim
+DAC's LSB at the networks at slow_bcs and fast_wcs (1.035 and 1.38 mV against 1.05 to 1.3 mV),
+since the rppd corner moves the transresistance to the networks while the DAC's current holds
+within 1.5 %.
 
 The drawn driver array passes its own sign-off (`signoff/choir_drv_array.toml`): no DRC error, an
 LVS match, and the row channel_gm on its extraction: 20.7, 21.9 and 19.0 mS a side at tt, slow_cold
