@@ -100,10 +100,11 @@ def recorded_axes():
     return axes
 
 
-@pytest.mark.parametrize("lag_error_deg", [-20.0, 20.0])
+@pytest.mark.parametrize("lag_error_deg", [-24.0, 24.0])
 def test_band_edge_axes(tmp_path, lag_error_deg):
-    # Each recorded axis with the leak's direction 20 degrees to either side, from an untrimmed
-    # leak near the end of the DAC's range on both axes: three passes must reach 40 dB
+    # Each recorded axis with the leak's direction 24 degrees to either side, the band edges'
+    # budget, from an untrimmed leak near the end of the DAC's range on both axes: three passes
+    # must reach 40 dB
     for index, axis in enumerate(recorded_axes()):
         folder = tmp_path / f"axis{index}"
         folder.mkdir()
