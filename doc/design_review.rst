@@ -277,8 +277,9 @@ harmonic rejection across the band and are not built yet; each stands in ``signo
      - LRR at the band edges
      - Axis error at most 24 deg at 432 and 864 MHz, or a fourth pass.
      - ``make long`` (axes at 432 and 864 MHz at every corner, ``runs/long.txt``) against ``det_path``
-       (the leak's lag there): errors of -18 to +4 deg. The model's band-edge test still uses the
-       600 MHz axes (``signoff/pending``, review_dr3_band_edges).
+       (the leak's lag there): errors of -18 to +4 deg; ``tests/test_trim_loop.py`` trims an ideal
+       plant on those axes with the leak 24 deg to either side. No ``lrr`` run is fitted at the
+       band edges (``signoff/pending``, review_dr3_band_edges).
    * - DR33
      - The new rows did not fit the CI budget.
      - Landings
