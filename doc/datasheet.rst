@@ -114,7 +114,8 @@ Trim
 Loading stored codes
    A rising edge of ``load`` while ``en`` is high and no trim runs copies ``code_i_in`` and
    ``code_q_in`` into the code registers and raises ``done``. You can store the codes of a trim and
-   load them after a reset, which skips the trim.
+   load them after a reset, which skips the trim. Stored codes keep the trimmed LRR only near the
+   supply and temperature of their trim, so trim again after either has moved.
 
 Power-down
    With ``en`` low, every current of the IP is off, rfp and rfn sit at vdd through the loads, and the
@@ -517,6 +518,9 @@ Note these before you use the figures above:
 * At 864 MHz the detector's axis sits up to 18 deg from the leak's direction (``make long`` and
   ``det_path``, schematic), against 7 deg at 600 MHz, so three passes leave more of one axis's
   error on the other there. The trimmed LRR at the band edges has not been run on the model.
+* At the crossing slow_hot_low (ss, 1.08 V, 85 C) two rows sit close to their limits. The carrier
+  at LO 864 MHz is close to -15 dBm (the schematic meets the specification, and the extracted array
+  can fall below it), and IM3 at -18 dBm a tone is close to -45 dBc.
 
 Curves
 ------

@@ -107,7 +107,7 @@ crossed`, recorded in `runs/crossed.txt`), the biquad holds both common modes wi
 the loops keep 57 deg of margin, the DAC stays monotonic, the detector keeps 30.7 dB, the comparator
 resolves its inputs at the detector's level with its input switch under 1.6 kohm, every transistor
 stays saturated (24 mV of Vds - Vdsat at least, at fast_hot_low), the RF path gives its weakest
-carrier, -13.5 dBm, at slow_hot_low, and the IP starts within 1,746 ns. Two figures miss there
+carrier at LO 600 MHz, -13.5 dBm, at slow_hot_low, and the IP starts within 1,746 ns. Two figures miss there
 (schematic): the standby current at fast_hot_low and fast_wcs (1.80 and 1.98 uA), and the trim
 DAC's LSB at the networks at slow_bcs and fast_wcs (1.035 and 1.38 mV against 1.05 to 1.3 mV),
 since the rppd corner moves the transresistance to the networks while the DAC's current holds
